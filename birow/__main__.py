@@ -1,0 +1,3 @@
+from birow.cli import main
+import sys
+sys.exit(main())

@@ -1,0 +1,254 @@
+"""Magic 8.3 .mag text: rectangles and labels per layer, in database units (magscale 1 2, 5 nm)."""
+
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from birow.errors import BirowError
+
+UNIT_UM = 0.005
+
+# primary type names of the sky130A technology file
+LAYERS = frozenset("""
+dnwell isosubstrate photodiode nwell pwell rpw obswell pbase nbase nmos scnmos npd npass pmos scpmos scpmoshvt
+ppu nnmos mvnmos mvpmos mvnnmos mvnmosesd mvpmosesd varactor mvvaractor pmoslvt pmosmvt pmoshvt nmoslvt
+varactorhvt nsonos sramnvar srampvar fomfill ndiff pdiff mvndiff mvpdiff ndiffc pdiffc mvndiffc mvpdiffc psubdiff
+nsubdiff mvpsubdiff mvnsubdiff psubdiffcont nsubdiffcont mvpsubdiffcont mvnsubdiffcont extdrain obsactive
+mvobsactive poly polycont xpolycontact polyfill npolyres ppolyres xpolyres ndiffres pdiffres mvndiffres mvpdiffres
+rmp pdiode ndiode nndiode pdiodec ndiodec nndiodec mvpdiode mvndiode mvpdiodec mvndiodec pdiodelvt pdiodehvt
+ndiodelvt pdiodelvtc pdiodehvtc ndiodelvtc locali corelocali rlocali viali obsli1 obsli1c lifill metal1 rmetal1
+via1 obsm1 m1fill metal2 rmetal2 via2 obsm2 m2fill metal3 rmetal3 obsm3 via3 m3fill mimcap mimcapcontact metal4
+rmetal4 obsm4 via4 m4fill mimcap2 mimcap2contact metal5 rm5 obsm5 m5fill mrdlcontact metalrdl obsmrdl pi2 ubm
+glass fillblock comment obscomment
+""".split())
+
+# sections that Magic writes besides layers
+SPECIAL = frozenset({"labels", "properties", "end", "checkpaint", "error_p", "error_s", "error_ps"})
+
+
+@dataclass(frozen=True, order=True)
+class Rect:
+    x0: int
+    y0: int
+    x1: int
+    y1: int
+
+    @property
+    def width(self):
+        return self.x1 - self.x0
+
+    @property
+    def height(self):
+        return self.y1 - self.y0
+
+    def touches(self, other):
+        return (self.x0 <= other.x1 and other.x0 <= self.x1
+                and self.y0 <= other.y1 and other.y0 <= self.y1
+                and not self.corner_only(other))
+
+    def corner_only(self, other):
+        x_overlap = min(self.x1, other.x1) - max(self.x0, other.x0)
+        y_overlap = min(self.y1, other.y1) - max(self.y0, other.y0)
+        return x_overlap == 0 and y_overlap == 0
+
+    def contains(self, x, y):
+        return self.x0 <= x <= self.x1 and self.y0 <= y <= self.y1
+
+
+@dataclass
+class Port:
+    index: int
+    sides: str = "nsew"
+    klass: str = "signal"
+    use: str = "inout"
+    extra: tuple = ()
+
+    def line(self):
+        return " ".join(["port", str(self.index), self.sides, self.klass, self.use, *self.extra])
+
+
+@dataclass
+class Label:
+    layer: str
+    rect: Rect
+    text: str
+    kind: str = "flabel"          # flabel or rlabel
+    sticky: bool = True
+    style: tuple = ("0", "FreeSans", "200", "0", "0", "0")   # flabel: rotate font size ... ; rlabel: position
+    port: Port | None = None
+
+    def line(self):
+        words = [self.kind, self.layer]
+        if self.sticky:
+            words.append("s")
+        r = self.rect
+        words += [str(r.x0), str(r.y0), str(r.x1), str(r.y1), *self.style, self.text]
+        return " ".join(words)
+
+
+@dataclass
+class MagFile:
+    tech: str = "sky130A"
+    magscale: tuple = (1, 2)
+    timestamp: int = 0
+    layers: dict = field(default_factory=dict)     # layer -> list of Rect
+    labels: list = field(default_factory=list)
+    properties: list = field(default_factory=list)  # (key, value) in file order
+    header: list = field(default_factory=list)      # comment lines before "magic"
+
+    def add(self, layer, rect):
+        if layer not in LAYERS:
+            raise ValueError(f"unknown layer {layer}")
+        if rect.x0 >= rect.x1 or rect.y0 >= rect.y1:
+            raise ValueError(f"empty rectangle {rect} on {layer}")
+        self.layers.setdefault(layer, []).append(rect)
+
+    def rects(self, *layers):
+        for layer in layers:
+            yield from ((layer, r) for r in self.layers.get(layer, []))
+
+    def property(self, key, default=None):
+        for k, v in self.properties:
+            if k == key:
+                return v
+        return default
+
+    def set_property(self, key, value):
+        self.properties = [(k, v) for k, v in self.properties if k != key] + [(key, value)]
+
+    def bbox(self):
+        values = self.property("FIXED_BBOX")
+        if values is None:
+            return None
+        return Rect(*[int(v) for v in values.split()])
+
+
+def _int(path, number, word):
+    try:
+        return int(word)
+    except ValueError:
+        raise BirowError(path, f"line {number}: '{word}' is not an integer") from None
+
+
+def read(path):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise BirowError(path, f"cannot read ({error.strerror})") from None
+    return parse(text, path)
+
+
+def parse(text, path="<text>"):
+    mag = MagFile()
+    lines = text.splitlines()
+    section = None
+    started = False
+    ended = False
+    last_label = None
+
+    for number, line in enumerate(lines, 1):
+        words = line.split()
+        if not words:
+            continue
+        if not started:
+            if words[0].startswith("#"):
+                mag.header.append(line)
+                continue
+            if words != ["magic"]:
+                raise BirowError(path, f"line {number}: expected 'magic', found '{line.strip()}'")
+            started = True
+            continue
+        if ended:
+            raise BirowError(path, f"line {number}: text after '<< end >>'")
+
+        head = words[0]
+        if head == "tech" and len(words) == 2:
+            mag.tech = words[1]
+        elif head == "magscale" and len(words) == 3:
+            mag.magscale = (_int(path, number, words[1]), _int(path, number, words[2]))
+        elif head == "timestamp" and len(words) == 2:
+            mag.timestamp = _int(path, number, words[1])
+        elif head == "<<":
+            if len(words) != 3 or words[2] != ">>":
+                raise BirowError(path, f"line {number}: bad section line '{line.strip()}'")
+            section = words[1]
+            if section not in LAYERS and section not in SPECIAL:
+                raise BirowError(path, f"line {number}: unknown layer '{section}'")
+            if section == "end":
+                ended = True
+        elif head == "rect":
+            if section is None or section in SPECIAL - {"checkpaint"}:
+                raise BirowError(path, f"line {number}: rect outside a layer section")
+            if len(words) != 5:
+                raise BirowError(path, f"line {number}: rect needs four coordinates")
+            x0, y0, x1, y1 = (_int(path, number, w) for w in words[1:])
+            if section == "checkpaint":
+                continue
+            if x0 >= x1 or y0 >= y1:
+                raise BirowError(path, f"line {number}: empty rectangle")
+            mag.layers.setdefault(section, []).append(Rect(x0, y0, x1, y1))
+        elif head in ("flabel", "rlabel") and section == "labels":
+            last_label = _parse_label(path, number, words)
+            mag.labels.append(last_label)
+        elif head == "port" and section == "labels":
+            if last_label is None or len(words) < 5:
+                raise BirowError(path, f"line {number}: port without a label")
+            last_label.port = Port(_int(path, number, words[1]), words[2], words[3], words[4], tuple(words[5:]))
+        elif head == "string" and section == "properties":
+            if len(words) < 2:
+                raise BirowError(path, f"line {number}: property without a key")
+            mag.properties.append((words[1], " ".join(words[2:])))
+        else:
+            raise BirowError(path, f"line {number}: cannot read '{line.strip()}'")
+
+    if not started:
+        raise BirowError(path, "no 'magic' line")
+    if not ended:
+        raise BirowError(path, "truncated: no '<< end >>' line")
+    return mag
+
+
+def _parse_label(path, number, words):
+    kind = words[0]
+    layer = words[1]
+    if layer not in LAYERS and layer != "space":
+        raise BirowError(path, f"line {number}: label on unknown layer '{layer}'")
+    rest = words[2:]
+    sticky = bool(rest) and rest[0] == "s"
+    if sticky:
+        rest = rest[1:]
+    style_count = 6 if kind == "flabel" else 1
+    if len(rest) < 4 + style_count + 1:
+        raise BirowError(path, f"line {number}: short {kind}")
+    coords = [_int(path, number, w) for w in rest[:4]]
+    style = tuple(rest[4:4 + style_count])
+    text = " ".join(rest[4 + style_count:])
+    return Label(layer, Rect(*coords), text, kind, sticky, style)
+
+
+def dumps(mag):
+    out = list(mag.header)
+    out += ["magic", f"tech {mag.tech}", f"magscale {mag.magscale[0]} {mag.magscale[1]}",
+            f"timestamp {mag.timestamp}"]
+    for layer, rects in mag.layers.items():
+        if not rects:
+            continue
+        out.append(f"<< {layer} >>")
+        out += [f"rect {r.x0} {r.y0} {r.x1} {r.y1}" for r in rects]
+    if mag.labels:
+        out.append("<< labels >>")
+        for label in mag.labels:
+            out.append(label.line())
+            if label.port is not None:
+                out.append(label.port.line())
+    if mag.properties:
+        out.append("<< properties >>")
+        out += [f"string {k} {v}".rstrip() for k, v in mag.properties]
+    out.append("<< end >>")
+    return "\n".join(out) + "\n"
+
+
+def write(mag, path):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(dumps(mag))

@@ -1,0 +1,424 @@
+"""Place a stick model on a row template: y by zones, x by compaction against the rule table, pins onto tracks.
+
+Rigid shapes (contacts and gates) form bands along each axis. Every other edge hangs from its nearest band at a
+fixed offset, so enclosures never change. In y each band is shifted, never squeezed: bands below the implant edge
+stay with the bottom rail, bands above it move with the top rail, and the nwell edge goes where the target says.
+In x the bands are packed from the left, each as far as the rule table and the bands before it allow.
+"""
+
+import math
+from dataclasses import dataclass
+
+from birow.errors import BirowError
+from birow.magfile import UNIT_UM, Label, MagFile, Port, Rect
+from birow.sticks import PLANES, RULE_LAYERS, Shape, planes_of
+
+ALL_PLANES = frozenset(PLANES)
+LI = frozenset({"locali"})
+
+# diffusion that takes the n implant (True) or the p implant (False)
+N_TYPE = {"ndiff": True, "ndiffc": True, "nsubdiff": True, "nsubdiffcont": True, "nmos": True, "nmoslvt": True,
+          "pdiff": False, "pdiffc": False, "psubdiff": False, "psubdiffcont": False, "pmos": False,
+          "pmoshvt": False, "pmoslvt": False}
+
+
+@dataclass
+class Band:
+    low: int
+    high: int
+    fixed: int | None = None   # y only: a shift the template sets
+
+
+class Axis:
+    """Bands of rigid shapes along one axis. An edge hangs from a band that holds a rigid shape of its own
+    Magic plane, so that an li1 edge never follows a gate, or a poly edge a via."""
+
+    def __init__(self, spans, landmarks=()):
+        intervals = sorted([(lo, hi, frozenset(planes)) for lo, hi, planes in spans]
+                           + [(v, v, frozenset(planes)) for v, planes in landmarks], key=lambda t: (t[0], t[1]))
+        self.bands = []
+        self.planes = []
+        for lo, hi, planes in intervals:
+            if self.bands and lo <= self.bands[-1].high:
+                self.bands[-1].high = max(self.bands[-1].high, hi)
+                self.planes[-1] = self.planes[-1] | planes
+            else:
+                self.bands.append(Band(lo, hi))
+                self.planes.append(planes)
+
+    def anchor(self, value, planes=ALL_PLANES):
+        """(band index, offset from the band's low edge) for a coordinate on these planes."""
+        best = None
+        for index, band in enumerate(self.bands):
+            if not self.planes[index] & planes:
+                continue
+            if band.low <= value <= band.high:
+                return index, value - band.low
+            distance = band.low - value if value < band.low else value - band.high
+            if best is None or distance < best[0]:
+                best = (distance, index)
+        index = best[1]
+        return index, value - self.bands[index].low
+
+    def find(self, value):
+        for index, band in enumerate(self.bands):
+            if band.low <= value <= band.high:
+                return index
+        raise ValueError(value)
+
+
+def _y_gap(a, b):
+    return max(a.y0 - b.y1, b.y0 - a.y1)
+
+
+def _x_gap(a, b):
+    return max(a.x0 - b.x1, b.x0 - a.x1)
+
+
+def _half(value):
+    return (value + 1) // 2
+
+
+def connected_groups(shapes, layer):
+    """Index of the polygon that each shape belongs to on one rule layer."""
+    members = [i for i, s in enumerate(shapes) if layer in RULE_LAYERS[s.layer]]
+    parent = {i: i for i in members}
+
+    def root(i):
+        while parent[i] != i:
+            parent[i] = parent[parent[i]]
+            i = parent[i]
+        return i
+
+    for position, i in enumerate(members):
+        for j in members[position + 1:]:
+            if shapes[i].rect.touches(shapes[j].rect):
+                parent[root(i)] = root(j)
+    return {i: root(i) for i in members}
+
+
+class Placer:
+    def __init__(self, cell, source, target, rules, path):
+        self.cell = cell
+        self.source = source
+        self.target = target
+        self.rules = rules
+        self.path = path
+
+    # y: shift bands, never squeeze them
+
+    def place_y(self, shapes):
+        source, target = self.source, self.target
+        rise = target.height - source.height
+        well_shift = target.nwell_edge - source.nwell_edge
+        if not 0 <= well_shift <= rise:
+            raise BirowError(self.path, "the target nwell edge moves outside the extra row height")
+
+        axis = Axis([(s.rect.y0, s.rect.y1, planes_of(s.layer)) for s in shapes if s.rigid],
+                    [(0, ALL_PLANES), (source.height, ALL_PLANES), (source.nwell_edge, {"well"})])
+        for value, shift in ((0, 0), (source.height, rise), (source.nwell_edge, well_shift)):
+            band = axis.bands[axis.find(value)]
+            if band.low != band.high:
+                raise BirowError(self.path, f"a contact or gate crosses y = {value * UNIT_UM:.3f} um, "
+                                            "which the template moves")
+            band.fixed = shift
+        self.y_axis = axis
+
+        windows = self._pin_windows(shapes, "y")
+        shifts = []
+        for index, band in enumerate(axis.bands):
+            middle = (band.low + band.high) / 2
+            want = band.fixed if band.fixed is not None else (0 if middle < source.implant_edge else rise)
+            floor = shifts[-1] if shifts else 0
+            if band.fixed is not None and floor > band.fixed:
+                raise BirowError(self.path, f"bands below y = {band.low * UNIT_UM:.3f} um must move further "
+                                            "than the template allows")
+            shift = max(want, floor)
+            for low, high, pin in windows:
+                low_band, low_offset = axis.anchor(low, LI)
+                high_band, high_offset = axis.anchor(high, LI)
+                if high_band != index:
+                    continue
+                bottom = axis.bands[low_band].low + low_offset + (shifts[low_band] if low_band < index else shift)
+                top = band.low + high_offset + shift
+                if not target.tracks_y.inside(bottom, top):
+                    if band.fixed is not None:
+                        raise BirowError(self.path, f"pin {pin.name} cannot reach a y track")
+                    shift += target.tracks_y.inside(bottom, bottom + target.tracks_y.pitch)[0] - \
+                        (bottom if low_band == index else top)
+            shifts.append(shift)
+        self.y_shifts = shifts
+        return [Shape(s.layer, Rect(s.rect.x0, self.map_y(s.rect.y0, s.layer), s.rect.x1,
+                                    self.map_y(s.rect.y1, s.layer)), s.role) for s in shapes]
+
+    def map_y(self, value, layer="locali"):
+        index, _ = self.y_axis.anchor(value, planes_of(layer))
+        return value + self.y_shifts[index]
+
+    def _pin_windows(self, shapes, axis_name):
+        """For each pin, the li1 run through its label along one axis: (low, high, pin)."""
+        windows = []
+        for pin in self.cell.pins:
+            run = li_run(shapes, pin.x, pin.y, axis_name)
+            if run is None:
+                raise BirowError(self.path, f"pin {pin.name} has no li1 under its label")
+            windows.append((*run, pin))
+        return windows
+
+    # x: pack bands from the left
+
+    def constraints(self, shapes, axis):
+        rules = self.rules
+        width = self.cell.width
+        found = []
+        edges = {}
+
+        def add(low, low_planes, high, high_planes, distance):
+            low_band, low_offset = axis.anchor(low, low_planes)
+            high_band, high_offset = axis.anchor(high, high_planes)
+            if low_band == high_band:
+                return
+            if low_band > high_band:
+                raise BirowError(self.path, f"edges at x = {low * UNIT_UM:.3f} and {high * UNIT_UM:.3f} um "
+                                            "cross over")
+            found.append((low_band, low_offset, high_band, high_offset, distance))
+
+        # keep the coordinates of each plane in order
+        for plane in ALL_PLANES:
+            values = sorted({v for s in shapes if plane in planes_of(s.layer) for v in (s.rect.x0, s.rect.x1)}
+                            | {0, width})
+            for low, high in zip(values, values[1:]):
+                add(low, {plane}, high, {plane}, min(high - low, 1))
+
+        layers = sorted({name for s in shapes for name in RULE_LAYERS[s.layer]})
+        groups = {name: connected_groups(shapes, name) for name in layers}
+
+        for i, a in enumerate(shapes):
+            pa = planes_of(a.layer)
+            for name in RULE_LAYERS[a.layer]:
+                rule = rules.find("width", name)
+                if rule is not None and not self._inner(shapes, i, name):
+                    add(a.rect.x0, pa, a.rect.x1, pa, min(a.rect.width, rule.value))
+                if a.role == "well":
+                    continue
+                spacing = rules.find("spacing", name, name)
+                edge = rules.find("edge", name)
+                keep = max(_half(spacing.value) if spacing else 0, edge.value if edge else 0)
+                if keep:
+                    add(0, ALL_PLANES, a.rect.x0, pa, min(a.rect.x0, keep))
+                    add(a.rect.x1, pa, width, ALL_PLANES, min(width - a.rect.x1, keep))
+
+            for j in range(i + 1, len(shapes)):
+                b = shapes[j]
+                pb = planes_of(b.layer)
+                for name_a in RULE_LAYERS[a.layer]:
+                    for name_b in RULE_LAYERS[b.layer]:
+                        if name_a == name_b and groups[name_a][i] == groups[name_b][j]:
+                            if _y_gap(a.rect, b.rect) <= 0:
+                                overlap = min(a.rect.x1, b.rect.x1) - max(a.rect.x0, b.rect.x0)
+                                if overlap > 0:
+                                    add(b.rect.x0, pb, a.rect.x1, pa, 1)
+                                    add(a.rect.x0, pa, b.rect.x1, pb, 1)
+                            continue
+                        rule = rules.find("spacing", name_a, name_b)
+                        gap = _y_gap(a.rect, b.rect)
+                        if rule is None or gap >= rule.value:
+                            continue
+                        # corners are measured straight across, as the kit's deck measures them
+                        need = rule.value if gap <= 0 else math.ceil(math.sqrt(rule.value ** 2 - gap ** 2))
+                        if a.rect.x1 <= b.rect.x0:
+                            add(a.rect.x1, pa, b.rect.x0, pb, min(b.rect.x0 - a.rect.x1, need))
+                        elif b.rect.x1 <= a.rect.x0:
+                            add(b.rect.x1, pb, a.rect.x0, pa, min(a.rect.x0 - b.rect.x1, need))
+        return found
+
+    @staticmethod
+    def _inner(shapes, index, name):
+        """A tile that another tile of the same layer continues on its left or right: no outer width."""
+        rect = shapes[index].rect
+        for j, other in enumerate(shapes):
+            if j == index or name not in RULE_LAYERS[other.layer]:
+                continue
+            o = other.rect
+            if (o.x1 == rect.x0 or o.x0 == rect.x1) and min(o.y1, rect.y1) > max(o.y0, rect.y0):
+                return True
+        return False
+
+    def place_x(self, shapes):
+        axis = Axis([(s.rect.x0, s.rect.x1, planes_of(s.layer)) for s in shapes if s.rigid],
+                    [(0, ALL_PLANES), (self.cell.width, ALL_PLANES)])
+        if axis.bands[0].low != 0 or axis.bands[0].high != 0:
+            raise BirowError(self.path, "a contact or gate touches the left cell edge")
+        self.x_axis = axis
+        constraints = self.constraints(shapes, axis)
+        windows = self._pin_windows(shapes, "x")
+        tracks = self.target.tracks_x
+
+        positions = [0]
+        for index in range(1, len(axis.bands)):
+            previous = axis.bands[index - 1]
+            position = positions[-1] + (previous.high - previous.low)
+            for low_band, low_offset, high_band, high_offset, distance in constraints:
+                if high_band == index:
+                    position = max(position, positions[low_band] + low_offset - high_offset + distance)
+            for low, high, pin in windows:
+                low_band, low_offset = axis.anchor(low, LI)
+                high_band, high_offset = axis.anchor(high, LI)
+                if high_band != index:
+                    continue
+                left = (positions[low_band] if low_band < index else position) + low_offset
+                right = position + high_offset
+                if not tracks.inside(left, right):
+                    next_track = tracks.inside(left, left + tracks.pitch)[0]
+                    position += next_track - (left if low_band == index else right)
+            positions.append(position)
+
+        positions[-1] = self.target.width_for(max(positions[-1], self.target.site_width))
+        self.x_positions = positions
+        return [Shape(s.layer, Rect(self.map_x(s.rect.x0, s.layer), s.rect.y0, self.map_x(s.rect.x1, s.layer),
+                                    s.rect.y1), s.role) for s in shapes]
+
+    def map_x(self, value, layer="locali"):
+        index, offset = self.x_axis.anchor(value, planes_of(layer))
+        return self.x_positions[index] + offset
+
+    def pin_point(self, pin, shapes):
+        """The label's new place: a track crossing on its li1, nearest to where it was."""
+        x = self.map_x(pin.x)
+        y = self.map_y(pin.y)
+        low, high = li_run(shapes, x, y, "y")
+        ys = self.target.tracks_y.inside(low, high)
+        if ys:
+            y = min(ys, key=lambda t: (abs(t - y), t))
+            run = li_run(shapes, x, y, "x")
+            xs = self.target.tracks_x.inside(*run) if run else []
+            if xs:
+                return min(xs, key=lambda t: (abs(t - x), t)), y
+        raise BirowError(self.path, f"pin {pin.name} is off the {self.target.name} li1 tracks")
+
+
+def li_run(shapes, x, y, axis_name):
+    """The stretch of li1 through (x, y) along one axis, or None where there is no li1."""
+    tiles = [s.rect for s in shapes if "li" in RULE_LAYERS[s.layer]]
+    if axis_name == "y":
+        spans = sorted((r.y0, r.y1) for r in tiles if r.x0 <= x <= r.x1)
+        here = y
+    else:
+        spans = sorted((r.x0, r.x1) for r in tiles if r.y0 <= y <= r.y1)
+        here = x
+    low = high = None
+    for a, b in spans:
+        if low is None or a > high:
+            if low is not None and low <= here <= high:
+                break
+            low, high = a, b
+        else:
+            high = max(high, b)
+    if low is None or not low <= here <= high:
+        return None
+    return low, high
+
+
+def place(cell, source, target, rules, path):
+    """The cell on the target template, as Magic text."""
+    placer = Placer(cell, source, target, rules, path)
+    before = cell.shapes
+    after_y = placer.place_y(before)
+    # the x pass works on y-placed shapes, with the labels moved too
+    pins_y = [type(p)(p.name, p.layer, p.x, placer.map_y(p.y, p.layer), p.port) for p in cell.pins]
+    cell_y = type(cell)(**{**cell.__dict__, "pins": pins_y})
+    placer.cell = cell_y
+    after = placer.place_x(after_y)
+    width = placer.x_positions[-1]
+
+    points = {pin.name: placer.pin_point(pin, after) for pin in cell.pins}
+    implant = (rules.named("nsd.5b"), rules.value("spacing", "implant", "implant") // 2)
+    return draw(cell, after, points, width, target, implant)
+
+
+def implant_hints(shapes, width, template, enclosure, stripe):
+    """Implant masks for the whole cell. Every cell carries n implant along its VGND edge and p implant along
+    its VPWR edge, `stripe` past the boundary, so that the rows above and below always meet the same implant
+    there. A half row takes its usual implant (n below the implant edge, p above) right up to that edge,
+    unless it holds a tap, whose implant runs from the stripe to just past the tap diffusion."""
+    hints = {"NSDM": [], "PSDM": []}
+    height = template.height
+    zones = ((0, template.implant_edge, True), (template.implant_edge, height, False))
+    for low, high, usual in zones:
+        inside = [s.rect for s in shapes if s.layer in N_TYPE and low <= s.rect.y0 < high]
+        kinds = {N_TYPE[s.layer] for s in shapes if s.layer in N_TYPE and low <= s.rect.y0 < high}
+        if len(kinds) > 1:
+            raise BirowError(template.path, f"n and p diffusion share the zone {low * UNIT_UM:.3f} to "
+                                            f"{high * UNIT_UM:.3f} um")
+        usual_mask, other_mask = ("NSDM", "PSDM") if usual else ("PSDM", "NSDM")
+        if not kinds or kinds.pop() == usual:
+            hints[usual_mask].append(Rect(0, -stripe, width, high) if usual else Rect(0, low, width, height + stripe))
+        elif usual:
+            hints[usual_mask].append(Rect(0, -stripe, width, stripe))
+            hints[other_mask].append(Rect(0, stripe, width, max(r.y1 for r in inside) + enclosure))
+        else:
+            hints[usual_mask].append(Rect(0, height - stripe, width, height + stripe))
+            hints[other_mask].append(Rect(0, min(r.y0 for r in inside) - enclosure, width, height - stripe))
+    return hints
+
+
+def draw(cell, shapes, points, width, template, implant):
+    mag = MagFile()
+    height = template.height
+    by_layer = {}
+    for shape in shapes:
+        by_layer.setdefault(shape.layer, []).append(shape.rect)
+
+    # rails along both edges, an mcon on every site
+    half_li = 17
+    half_m1 = template.rail_width // 2
+    for edge in (0, height):
+        by_layer.setdefault("locali", [])
+        by_layer.setdefault("viali", [])
+        by_layer.setdefault("metal1", []).append(Rect(0, edge - half_m1, width, edge + half_m1))
+        centres = range(template.site_width // 2, width, template.site_width)
+        cuts = [Rect(c - half_li, edge - half_li, c + half_li, edge + half_li) for c in centres]
+        by_layer["viali"] += cuts
+        x = 0
+        for cut in cuts:
+            by_layer["locali"].append(Rect(x, edge - half_li, cut.x0, edge + half_li))
+            x = cut.x1
+        by_layer["locali"].append(Rect(x, edge - half_li, width, edge + half_li))
+
+    order = ["nwell", "pwell", "nmos", "nmoslvt", "pmos", "pmoshvt", "pmoslvt", "ndiff", "pdiff", "psubdiff",
+             "nsubdiff", "ndiffc", "pdiffc", "psubdiffcont", "nsubdiffcont", "poly", "polycont", "locali",
+             "viali", "metal1", "via1", "metal2"]
+    for layer in order:
+        for rect in sorted(by_layer.get(layer, []), key=lambda r: (r.y0, r.x0, r.y1, r.x1)):
+            mag.add(layer, rect)
+
+    # labels: signal pins at their track crossings, then rails and bodies
+    for pin in sorted(cell.pins, key=lambda p: p.port.index):
+        x, y = points[pin.name]
+        mag.labels.append(Label(pin.layer, Rect(x, y, x, y), pin.name,
+                                port=Port(pin.port.index, "nsew", pin.port.klass, pin.port.use)))
+    centre = (width // 2) // 2 * 2
+    rails = {"VGND": (0, "metal1", "ground"), "VPWR": (height, "metal1", "power")}
+    if "nwell" in by_layer:
+        rails["VPB"] = (height, "nwell", "power")
+    if "pwell" in by_layer:
+        rails["VNB"] = (0, "pwell", "ground")
+    for name, (y, layer, use) in rails.items():
+        port = cell.ports.get(name)
+        if port is None:
+            continue
+        extra = ("abutment",) if layer == "metal1" else ()
+        if layer == "pwell":
+            y = min(r.y0 for r in by_layer["pwell"]) + 1
+        mag.labels.append(Label(layer, Rect(centre, y, centre, y), name,
+                                port=Port(port.index, "nsew", use, "bidirectional", extra)))
+
+    mag.properties = [
+        ("FIXED_BBOX", f"0 0 {width} {height}"),
+        ("LEFclass", cell.lef_class),
+        ("LEFsite", template.site),
+        ("LEFsymmetry", cell.lef_symmetry),
+    ]
+    for mask, rects in sorted(implant_hints(shapes, width, template, *implant).items()):
+        mag.properties.append((f"MASKHINTS_{mask}", " ".join(f"{r.x0} {r.y0} {r.x1} {r.y1}" for r in rects)))
+    return mag

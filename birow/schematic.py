@@ -1,0 +1,54 @@
+"""Target schematics: the hand-written source netlist under the target cell's name."""
+
+from pathlib import Path
+
+from birow.errors import BirowError
+from birow.sticks import function_name
+
+
+def read_subckt(path):
+    """(name, ports, body lines) of the one subcircuit in a hand-written schematic."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise BirowError(path, f"cannot read ({error.strerror})") from None
+    heads = [i for i, line in enumerate(lines) if line.lower().startswith(".subckt")]
+    ends = [i for i, line in enumerate(lines) if line.lower().startswith(".ends")]
+    if len(heads) != 1 or len(ends) != 1 or ends[0] < heads[0]:
+        raise BirowError(path, "needs exactly one .subckt ... .ends")
+    words = lines[heads[0]].split()
+    if len(words) < 2:
+        raise BirowError(path, "a .subckt line without a name")
+    return words[1], words[2:], lines[heads[0] + 1:ends[0]]
+
+
+def devices(path):
+    """Each device line as (name, model, w, l), sizes in um."""
+    _, _, body = read_subckt(path)
+    found = []
+    for line in body:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if not words[0][0].upper() in "XM":
+            raise BirowError(path, f"cannot read device line '{line.strip()}'")
+        params = dict(w.lower().split("=", 1) for w in words if "=" in w)
+        models = [w for w in words[1:] if "=" not in w and w.startswith("sky130_fd_pr__")]
+        if len(models) != 1 or "w" not in params or "l" not in params:
+            raise BirowError(path, f"device '{words[0]}' needs one sky130_fd_pr model, w and l")
+        model = models[0].removeprefix("sky130_fd_pr__")
+        found.append((words[0], model, float(params["w"]), float(params["l"])))
+    return found
+
+
+def write_target(source, cell, out, header, tuning=None):
+    name, ports, body = read_subckt(source)
+    if name != function_name(cell):
+        raise BirowError(source, f"subcircuit {name} is not {function_name(cell)}")
+    if tuning is not None:
+        raise BirowError(tuning, "tuning is not supported yet")
+    text = [header, f".subckt {cell} {' '.join(ports)}", *body, ".ends", ""]
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(text))

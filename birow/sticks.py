@@ -1,0 +1,259 @@
+"""The stick model: what a cell's .mag holds, grouped into devices, strips, contacts, wires, wells and pins."""
+
+from dataclasses import dataclass, field
+
+from birow.errors import BirowError
+from birow.magfile import UNIT_UM, Rect
+
+TRANSISTORS = {
+    "nmos": ("n", "nfet_01v8"),
+    "nmoslvt": ("n", "nfet_01v8_lvt"),
+    "pmos": ("p", "pfet_01v8"),
+    "pmoshvt": ("p", "pfet_01v8_hvt"),
+    "pmoslvt": ("p", "pfet_01v8_lvt"),
+}
+MODELS = {model: layer for layer, (_, model) in TRANSISTORS.items()}
+
+CONTACTS = ("ndiffc", "pdiffc", "polycont", "psubdiffcont", "nsubdiffcont", "viali", "via1")
+WIRES = ("ndiff", "pdiff", "psubdiff", "nsubdiff", "poly", "locali", "metal1", "metal2")
+WELLS = ("nwell", "pwell")
+
+# Magic types on the compactor's rule layers
+RULE_LAYERS = {
+    "ndiff": ("diff",),
+    "pdiff": ("diff",),
+    "psubdiff": ("tap",),
+    "nsubdiff": ("tap",),
+    "ndiffc": ("diff", "licon", "li"),
+    "pdiffc": ("diff", "licon", "li"),
+    "psubdiffcont": ("tap", "licon", "li"),
+    "nsubdiffcont": ("tap", "licon", "li"),
+    "poly": ("poly",),
+    "polycont": ("poly", "licon", "polylicon", "li"),
+    "locali": ("li",),
+    "viali": ("li", "mcon", "m1"),
+    "metal1": ("m1",),
+    "via1": ("m1", "via", "m2"),
+    "metal2": ("m2",),
+    "nwell": ("nwell",),
+    "pwell": (),
+}
+for _layer in TRANSISTORS:
+    RULE_LAYERS[_layer] = ("diff", "gate")
+
+DIFFUSION_SIDE = {"ndiff": "n", "ndiffc": "n", "pdiff": "p", "pdiffc": "p",
+                  "psubdiff": "ptap", "psubdiffcont": "ptap", "nsubdiff": "ntap", "nsubdiffcont": "ntap"}
+for _layer, (_side, _) in TRANSISTORS.items():
+    DIFFUSION_SIDE[_layer] = _side
+
+# Magic's planes: tiles on one plane never overlap
+PLANES = {
+    "well": {"nwell", "pwell"},
+    "active": {"ndiff", "pdiff", "psubdiff", "nsubdiff", "ndiffc", "pdiffc", "psubdiffcont", "nsubdiffcont",
+               "poly", "polycont", *TRANSISTORS},
+    "locali": {"locali", "ndiffc", "pdiffc", "psubdiffcont", "nsubdiffcont", "polycont", "viali"},
+    "metal1": {"metal1", "viali", "via1"},
+    "metal2": {"metal2", "via1"},
+}
+
+
+def planes_of(layer):
+    return frozenset(name for name, members in PLANES.items() if layer in members)
+
+
+RAIL_NETS = ("VPWR", "VGND")
+BODY_NETS = ("VPB", "VNB")
+
+
+@dataclass
+class Shape:
+    layer: str
+    rect: Rect
+    role: str            # device, contact, wire or well
+
+    @property
+    def rigid(self):
+        return self.role in ("device", "contact")
+
+
+@dataclass
+class Device:
+    model: str
+    side: str
+    rect: Rect           # the gate: poly over diffusion
+
+    @property
+    def w_um(self):
+        return round(self.rect.height * UNIT_UM, 4)
+
+    @property
+    def l_um(self):
+        return round(self.rect.width * UNIT_UM, 4)
+
+
+@dataclass
+class Strip:
+    side: str            # n, p, ptap or ntap
+    rect: Rect           # bounding box of one piece of diffusion
+    devices: list = field(default_factory=list)
+    contacts: int = 0
+
+
+@dataclass
+class PortLabel:
+    name: str
+    layer: str
+    x: int
+    y: int
+    port: object         # magfile.Port
+
+
+@dataclass
+class StickCell:
+    name: str
+    width: int
+    height: int
+    shapes: list
+    devices: list
+    strips: list
+    pins: list           # signal pins
+    ports: dict          # every port name -> magfile.Port
+    lef_class: str
+    lef_symmetry: str
+    site: str
+
+    def layers(self):
+        return sorted({s.layer for s in self.shapes})
+
+
+def merge(rects):
+    """Groups of rectangles that touch along an edge."""
+    parent = list(range(len(rects)))
+
+    def root(i):
+        while parent[i] != i:
+            parent[i] = parent[parent[i]]
+            i = parent[i]
+        return i
+
+    for i, a in enumerate(rects):
+        for j in range(i + 1, len(rects)):
+            if a.touches(rects[j]):
+                parent[root(i)] = root(j)
+    groups = {}
+    for i in range(len(rects)):
+        groups.setdefault(root(i), []).append(rects[i])
+    return list(groups.values())
+
+
+def bounding(rects):
+    return Rect(min(r.x0 for r in rects), min(r.y0 for r in rects),
+                max(r.x1 for r in rects), max(r.y1 for r in rects))
+
+
+def is_rail(layer, rect, height, template):
+    """Rail geometry that the template draws again on the target: li1, mcon and met1 along the cell's edges."""
+    half_li = 17
+    half_m1 = template.rail_width // 2
+    for edge in (0, height):
+        if layer == "metal1" and rect.y0 >= edge - half_m1 and rect.y1 <= edge + half_m1:
+            return True
+        if layer in ("locali", "viali") and rect.y0 >= edge - half_li and rect.y1 <= edge + half_li:
+            return True
+    return False
+
+
+def recover(mag, template, path, name=None):
+    """The stick model of a cell drawn on `template`."""
+    box = mag.bbox()
+    if box is None:
+        raise BirowError(path, "no FIXED_BBOX property, so the cell boundary is unknown")
+    if box.x0 != 0 or box.y0 != 0:
+        raise BirowError(path, "the cell boundary must start at 0 0")
+    if box.y1 != template.height:
+        raise BirowError(path, f"row height {box.y1 * UNIT_UM:.3f} um is not the {template.name} template's")
+    if box.x1 % template.site_width:
+        raise BirowError(path, f"width {box.x1 * UNIT_UM:.3f} um is not a whole number of {template.site} sites")
+
+    known = set(TRANSISTORS) | set(CONTACTS) | set(WIRES) | set(WELLS)
+    shapes = []
+    for layer, rects in mag.layers.items():
+        if layer not in known:
+            raise BirowError(path, f"layer '{layer}' is not in the stick model")
+        for rect in rects:
+            if is_rail(layer, rect, box.y1, template):
+                continue
+            if layer in TRANSISTORS:
+                role = "device"
+            elif layer in CONTACTS:
+                role = "contact"
+            elif layer in WELLS:
+                role = "well"
+            else:
+                role = "wire"
+            shapes.append(Shape(layer, rect, role))
+
+    # devices: one gate per group of touching transistor tiles
+    devices = []
+    for layer, (side, model) in TRANSISTORS.items():
+        for group in merge(mag.layers.get(layer, [])):
+            gate = bounding(group)
+            if sum(r.width * r.height for r in group) != gate.width * gate.height:
+                raise BirowError(path, f"a {model} gate near {gate.x0 * UNIT_UM:.3f} um is not a rectangle")
+            devices.append(Device(model, side, gate))
+    devices.sort(key=lambda d: (d.side, d.rect.x0, d.rect.y0))
+
+    # strips: touching diffusion of one kind
+    diffusion = [(s.layer, s.rect) for s in shapes if s.layer in DIFFUSION_SIDE]
+    strips = []
+    for side in ("n", "p", "ptap", "ntap"):
+        rects = [r for layer, r in diffusion if DIFFUSION_SIDE[layer] == side]
+        for group in merge(rects):
+            strip = Strip(side, bounding(group))
+            strip.devices = [d for d in devices if any(d.rect == r or d.rect.touches(r) for r in group)
+                             and d.side == side]
+            strip.contacts = sum(1 for layer, r in diffusion
+                                 if layer in CONTACTS and DIFFUSION_SIDE[layer] == side and r in group)
+            strips.append(strip)
+
+    # ports
+    ports = {}
+    pins = []
+    for label in mag.labels:
+        if label.port is None:
+            continue
+        ports.setdefault(label.text, label.port)
+        if label.text in RAIL_NETS or label.text in BODY_NETS:
+            continue
+        x = (label.rect.x0 + label.rect.x1) // 2
+        y = (label.rect.y0 + label.rect.y1) // 2
+        pins.append(PortLabel(label.text, label.layer, x, y, label.port))
+    if not ports:
+        raise BirowError(path, "no port labels")
+
+    lef_class = mag.property("LEFclass")
+    if lef_class is None:
+        raise BirowError(path, "no LEFclass property")
+    return StickCell(
+        name=name or path_stem(path),
+        width=box.x1,
+        height=box.y1,
+        shapes=shapes,
+        devices=devices,
+        strips=strips,
+        pins=pins,
+        ports=ports,
+        lef_class=lef_class,
+        lef_symmetry=mag.property("LEFsymmetry", "X Y"),
+        site=mag.property("LEFsite", template.site),
+    )
+
+
+def path_stem(path):
+    stem = str(path).rsplit("/", 1)[-1]
+    return stem[:-4] if stem.endswith(".mag") else stem
+
+
+def function_name(cell_name):
+    """inv_1 from birow_r272__inv_1."""
+    return cell_name.split("__", 1)[1] if "__" in cell_name else cell_name

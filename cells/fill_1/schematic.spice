@@ -1,0 +1,3 @@
+* fill_1: rails and wells only
+.subckt fill_1 VGND VNB VPB VPWR
+.ends

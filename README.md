@@ -1,0 +1,41 @@
+# birow
+
+birow moves pass-transistor standard cells between SKY130 row templates. Our cells are drawn from stick descriptions on 2.72 um rows with a 0.46 um site (the `birow_r272` library), read back from their Magic layout, and placed again on 3.33 um rows with a 0.48 um site and a 0.37 um met1 pitch (the `birow_r333` library). The retargeter sees only the `.mag` text, as a user's own cell would reach it.
+
+## Commands
+
+On a fresh machine, from the top of the repository:
+
+| command | does |
+|---|---|
+| `make` | makes `.venv` with the `birow` tool, generates the source cells, retargets them and writes LEF, GDS and target schematics into `build/` |
+| `make check` | `make`, then `pytest`, prints `signoff/pending`, and runs `signoff run signoff/birow.toml` |
+
+`make views` copies the built views over the committed ones (`source/mag`, `lib/mag`, `lib/lef`, `lib/spice`), to be committed with the change that moved them. signoff holds the committed views to the rebuilt ones.
+
+## Tools
+
+The build needs Magic 8.3, Python 3.11, GNU make and the sky130A kit under `$PDK_ROOT`. Sign-off needs `signoff`, the machine's sign-off command, which runs Magic, netgen, KLayout and ngspice itself. Only a last line of `SIGNOFF PASS` from `signoff run signoff/birow.toml` means the library is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, one row each with its reason, and the release is not done until that list is empty.
+
+## Layout of the repository
+
+| path | holds |
+|---|---|
+| `cells/NAME/sticks.toml` | the stick description of a source cell |
+| `cells/NAME/schematic.spice` | its hand-written schematic |
+| `templates/rows272.toml`, `templates/rows333.toml` | the row templates |
+| `rules/sky130.toml` | the kit's rules that the placer packs against |
+| `source/mag/` | generated source cells (`birow_r272__NAME.mag`) |
+| `lib/mag/`, `lib/lef/`, `lib/spice/` | the target library: layout, LEF written by Magic, schematics |
+| `signoff/birow.toml` | the sign-off configuration; `signoff/birow.limits.toml` is the locked specification |
+| `doc/design_review.rst` | the review findings and where each stands |
+
+## Cells
+
+| cell | function | size (um) | area (um2) |
+|---|---|---|---|
+| `birow_r333__inv_1` | Y = !A | 1.44 x 3.33 | 4.7952 |
+| `birow_r333__tap_1` | ties the substrate to VGND and the nwell to VPWR | 0.48 x 3.33 | 1.5984 |
+| `birow_r333__fill_1` | rails and wells only | 0.48 x 3.33 | 1.5984 |
+
+The sizes are those of the committed layout, as `signoff run signoff/birow.toml` reports them.

@@ -49,7 +49,7 @@ def cmd_abstract(args, argv):
 def cmd_schematic(args, argv):
     from birow.schematic import write_target
 
-    write_target(args.source, args.cell, args.out, _header(argv), args.tuning)
+    write_target(args.source, args.cell, args.out, "*" + _header(argv).lstrip("#"), args.tuning)
 
 
 def cmd_site(args, argv):

@@ -85,8 +85,8 @@ now part of "the birow architecture".
      - The clamps, ISO and the shifters' strap run on ``VDDL_AON`` and the slice on
        ``VDDL_SW``. An isolation bench ramps ``VDDL_SW`` with ISO asserted.
      - Isolation rows.
-     - Does not exist yet (``birow:spec:isolation_output``,
-       ``birow:spec:isolation_crowbar``, ``release1:cell:clamp0_1``).
+     - Does not exist yet (``birow:spec:isolation_output``, ``release1:cell:clamp0_1``).
+       The crowbar row is a stretch row, which is printed but gates nothing.
    * - 8
      - met2 is vertical in the kit's technology LEF and pdngen draws no horizontal met2
        stripe, so no power shape reaches the shifters' straps.

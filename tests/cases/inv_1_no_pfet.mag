@@ -1,0 +1,14 @@
+# inv_1 gates without the pfet
+magic
+tech sky130A
+magscale 1 2
+timestamp 0
+<< nmos >>
+rect 92 47 122 177
+<< labels >>
+flabel locali s 48 259 48 259 0 FreeSans 200 0 0 0 A
+port 1 nsew signal input
+<< properties >>
+string FIXED_BBOX 0 0 288 666
+string LEFclass CORE
+<< end >>

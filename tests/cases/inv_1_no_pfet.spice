@@ -1,0 +1,4 @@
+* inv_1 without its pfet
+.subckt inv_1 A VGND VNB VPB VPWR Y
+Xn Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+.ends

@@ -1,0 +1,3 @@
+* inv_1 cut short: no .ends
+.subckt inv_1 A VGND VNB VPB VPWR Y
+Xn Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15

@@ -1,0 +1,26 @@
+from pathlib import Path
+
+import pytest
+
+from birow.invariants import device_problems, pin_problems, rail_problems
+
+ROOT = Path(__file__).resolve().parent.parent
+TARGETS = sorted((ROOT / "lib/mag").glob("*.mag"))
+
+
+def test_every_cell_is_here():
+    assert [path.stem for path in TARGETS] == ["birow_r333__fill_1", "birow_r333__inv_1", "birow_r333__tap_1"]
+
+
+@pytest.mark.parametrize("mag", TARGETS, ids=lambda path: path.stem)
+def test_devices_match_schematic(mag, rows333):
+    assert device_problems(mag, ROOT / "lib/spice" / f"{mag.stem}.spice", rows333) == []
+
+
+@pytest.mark.parametrize("mag", TARGETS, ids=lambda path: path.stem)
+def test_pins_on_tracks(mag, rows333):
+    assert pin_problems(mag, rows333) == []
+
+
+def test_rails_join(rows333):
+    assert rail_problems(TARGETS, rows333) == []

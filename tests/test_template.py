@@ -1,0 +1,75 @@
+from pathlib import Path
+
+import pytest
+
+from birow.errors import BirowError
+from birow.template import load_rules, load_template
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests/cases"
+
+
+def fails_naming(load, path, *words):
+    with pytest.raises(BirowError) as error:
+        load(path)
+    assert error.value.path == str(path)
+    for word in words:
+        assert word in str(error.value)
+
+
+def test_committed_templates():
+    source = load_template(ROOT / "templates/rows272.toml")
+    target = load_template(ROOT / "templates/rows333.toml")
+    assert (source.name, source.height, source.site_width) == ("rows272", 544, 92)
+    assert (target.name, target.height, target.site_width) == ("rows333", 666, 96)
+    assert (target.tracks_x.offset, target.tracks_x.pitch) == (48, 96)
+    assert (target.tracks_y.offset, target.tracks_y.pitch) == (37, 74)
+    assert target.strap is not None and target.strap.net == "VDDL"
+
+
+def test_committed_rules():
+    rules = load_rules(ROOT / "rules/sky130.toml")
+    assert rules.value("spacing", "li", "li") == 34
+    assert rules.named("li.6") == 2244
+
+
+@pytest.mark.parametrize("name, words", [
+    ("rows333_no_nwell_edge.toml", ["missing field 'nwell_edge'"]),
+    ("rows333_off_grid.toml", ["row_height", "0.005 um grid"]),
+    ("rows333_text_site_width.toml", ["site_width", "must be a number"]),
+    ("garbled.mag", ["not TOML"]),
+])
+def test_bad_template(name, words):
+    fails_naming(load_template, CASES / name, *words)
+
+
+def test_template_missing(tmp_path):
+    fails_naming(load_template, tmp_path / "rows.toml", "cannot read")
+
+
+@pytest.mark.parametrize("name, words", [
+    ("rules_no_value.toml", ["missing field 'rule[1].value'"]),
+    ("rules_off_grid.toml", ["rule[1].value", "0.005 um grid"]),
+    ("rules_text_value.toml", ["rule[1].value", "must be a number"]),
+    ("rows333_no_nwell_edge.toml", ["missing field 'rule'"]),
+])
+def test_bad_rules(name, words):
+    fails_naming(load_rules, CASES / name, *words)
+
+
+@pytest.mark.xfail(strict=True, reason="template.to_units rounds the value before checking it, so a nan (which "
+                                       "TOML allows) raises ValueError instead of BirowError")
+def test_template_nan():
+    fails_naming(load_template, CASES / "rows333_nan_height.toml", "row_height")
+
+
+@pytest.mark.xfail(strict=True, reason="load_template never checks that the pin track and met1 pitches are "
+                                       "positive, so a zero pitch loads and later divides by zero in Tracks.on")
+def test_template_zero_pitch():
+    fails_naming(load_template, CASES / "rows333_zero_pitch.toml", "pin_tracks_x.pitch")
+
+
+@pytest.mark.xfail(strict=True, reason="template.load_toml catches OSError and TOMLDecodeError only, and tomllib "
+                                       "raises UnicodeDecodeError for a file that is not UTF-8")
+def test_template_not_utf8():
+    fails_naming(load_template, CASES / "rows333_latin1.toml")

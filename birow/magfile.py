@@ -21,8 +21,11 @@ rmetal4 obsm4 via4 m4fill mimcap2 mimcap2contact metal5 rm5 obsm5 m5fill mrdlcon
 glass fillblock comment obscomment
 """.split())
 
-# sections that Magic writes besides layers
+# sections that Magic writes besides layers; the bounding box and DRC error tiles are dropped on reading
 SPECIAL = frozenset({"labels", "properties", "end", "checkpaint", "error_p", "error_s", "error_ps"})
+IGNORED = frozenset({"checkpaint", "error_p", "error_s", "error_ps"})
+TECH = "sky130A"
+MAGSCALE = (1, 2)
 
 
 @dataclass(frozen=True, order=True)
@@ -135,6 +138,8 @@ def read(path):
         text = path.read_text()
     except OSError as error:
         raise BirowError(path, f"cannot read ({error.strerror})") from None
+    except UnicodeDecodeError as error:
+        raise BirowError(path, f"not text: byte {error.start} is not UTF-8") from None
     return parse(text, path)
 
 
@@ -163,9 +168,13 @@ def parse(text, path="<text>"):
 
         head = words[0]
         if head == "tech" and len(words) == 2:
+            if words[1] != TECH:
+                raise BirowError(path, f"line {number}: technology '{words[1]}', not {TECH}")
             mag.tech = words[1]
         elif head == "magscale" and len(words) == 3:
             mag.magscale = (_int(path, number, words[1]), _int(path, number, words[2]))
+            if mag.magscale != MAGSCALE:
+                raise BirowError(path, f"line {number}: magscale {words[1]} {words[2]}, not 1 2 (5 nm units)")
         elif head == "timestamp" and len(words) == 2:
             mag.timestamp = _int(path, number, words[1])
         elif head == "<<":
@@ -177,12 +186,12 @@ def parse(text, path="<text>"):
             if section == "end":
                 ended = True
         elif head == "rect":
-            if section is None or section in SPECIAL - {"checkpaint"}:
+            if section is None or section in SPECIAL - IGNORED:
                 raise BirowError(path, f"line {number}: rect outside a layer section")
             if len(words) != 5:
                 raise BirowError(path, f"line {number}: rect needs four coordinates")
             x0, y0, x1, y1 = (_int(path, number, w) for w in words[1:])
-            if section == "checkpaint":
+            if section in IGNORED:
                 continue
             if x0 >= x1 or y0 >= y1:
                 raise BirowError(path, f"line {number}: empty rectangle")

@@ -15,6 +15,8 @@ from birow.sticks import PLANES, RULE_LAYERS, Shape, planes_of
 
 ALL_PLANES = frozenset(PLANES)
 LI = frozenset({"locali"})
+# a well island hangs from the taps and devices inside it; only the template's nwell edge is a landmark
+WELL = frozenset({"well"})
 
 # diffusion that takes the n implant (True) or the p implant (False)
 N_TYPE = {"ndiff": True, "ndiffc": True, "nsubdiff": True, "nsubdiffcont": True, "nmos": True, "nmoslvt": True,
@@ -114,7 +116,7 @@ class Placer:
         if not 0 <= well_shift <= rise:
             raise BirowError(self.path, "the target nwell edge moves outside the extra row height")
 
-        axis = Axis([(s.rect.y0, s.rect.y1, planes_of(s.layer)) for s in shapes if s.rigid],
+        axis = Axis([(s.rect.y0, s.rect.y1, planes_of(s.layer) | WELL) for s in shapes if s.rigid],
                     [(0, ALL_PLANES), (source.height, ALL_PLANES), (source.nwell_edge, {"well"})])
         for value, shift in ((0, 0), (source.height, rise), (source.nwell_edge, well_shift)):
             band = axis.bands[axis.find(value)]
@@ -245,7 +247,7 @@ class Placer:
         return False
 
     def place_x(self, shapes):
-        axis = Axis([(s.rect.x0, s.rect.x1, planes_of(s.layer)) for s in shapes if s.rigid],
+        axis = Axis([(s.rect.x0, s.rect.x1, planes_of(s.layer) | WELL) for s in shapes if s.rigid],
                     [(0, ALL_PLANES), (self.cell.width, ALL_PLANES)])
         if axis.bands[0].low != 0 or axis.bands[0].high != 0:
             raise BirowError(self.path, "a contact or gate touches the left cell edge")

@@ -13,6 +13,8 @@ def read_subckt(path):
         lines = path.read_text().splitlines()
     except OSError as error:
         raise BirowError(path, f"cannot read ({error.strerror})") from None
+    except UnicodeDecodeError as error:
+        raise BirowError(path, f"not text: byte {error.start} is not UTF-8") from None
     heads = [i for i, line in enumerate(lines) if line.lower().startswith(".subckt")]
     ends = [i for i, line in enumerate(lines) if line.lower().startswith(".ends")]
     if len(heads) != 1 or len(ends) != 1 or ends[0] < heads[0]:
@@ -38,7 +40,12 @@ def devices(path):
         if len(models) != 1 or "w" not in params or "l" not in params:
             raise BirowError(path, f"device '{words[0]}' needs one sky130_fd_pr model, w and l")
         model = models[0].removeprefix("sky130_fd_pr__")
-        found.append((words[0], model, float(params["w"]), float(params["l"])))
+        try:
+            w, length = float(params["w"]), float(params["l"])
+        except ValueError:
+            raise BirowError(path, f"device '{words[0]}': w and l must be plain numbers in um, as the kit's "
+                                   "models scale them") from None
+        found.append((words[0], model, w, length))
     return found
 
 

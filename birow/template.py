@@ -10,7 +10,7 @@ from birow.magfile import UNIT_UM
 
 
 def to_units(path, name, value):
-    if isinstance(value, bool) or not isinstance(value, (int, float)):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
         raise BirowError(path, f"field '{name}' must be a number, not {value!r}")
     units = value / UNIT_UM
     if abs(units - round(units)) > 1e-6:
@@ -27,6 +27,8 @@ def load_toml(path):
         raise BirowError(path, f"cannot read ({error.strerror})") from None
     except tomllib.TOMLDecodeError as error:
         raise BirowError(path, f"not TOML: {error}") from None
+    except UnicodeDecodeError as error:
+        raise BirowError(path, f"not text: byte {error.start} is not UTF-8") from None
 
 
 def _field(path, table, name, prefix=""):
@@ -147,8 +149,12 @@ def load_template(path):
         tap_cell=str(_field(path, policy, "tap_cell", "tap_policy.")),
         tap_distance_um=float(distance),
     )
-    for name in ("height", "site_width", "rail_width", "nwell_overhang"):
-        if getattr(template, name) <= 0:
+    positive = {"row_height": template.height, "site_width": template.site_width,
+                "rail_width": template.rail_width, "nwell_overhang": template.nwell_overhang,
+                "pin_tracks_x.pitch": template.tracks_x.pitch, "pin_tracks_y.pitch": template.tracks_y.pitch,
+                "met1_pitch.x": template.met1_pitch_x, "met1_pitch.y": template.met1_pitch_y}
+    for name, value in positive.items():
+        if value <= 0:
             raise BirowError(path, f"field '{name}' must be positive")
     if not 0 < template.nwell_edge < template.height:
         raise BirowError(path, "field 'nwell_edge' must lie inside the row")

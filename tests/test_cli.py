@@ -63,8 +63,6 @@ def test_generate_without_template_field(tmp_path, capsys):
     assert not out.exists()
 
 
-@pytest.mark.xfail(strict=True, reason="nothing checks the tech line of a .mag, so birow retarget takes a cell "
-                                       "for 'tech nokit' and writes it out as sky130A")
 def test_other_technology(tmp_path, capsys):
     out = tmp_path / "out.mag"
     assert retarget(CASES / "nokit_tech.mag", out) != 0
@@ -74,9 +72,6 @@ def test_other_technology(tmp_path, capsys):
     assert not out.exists()
 
 
-@pytest.mark.xfail(strict=True, reason="nothing checks the magscale line of a .mag, so birow retarget reads a "
-                                       "magscale 1 1 cell (10 nm units) as 5 nm units and writes a cell half "
-                                       "its size")
 def test_other_magscale(tmp_path, capsys):
     out = tmp_path / "out.mag"
     assert retarget(CASES / "magscale_1_1.mag", out) != 0
@@ -84,8 +79,6 @@ def test_other_magscale(tmp_path, capsys):
     assert not out.exists()
 
 
-@pytest.mark.xfail(strict=True, reason="magfile.read catches only OSError from read_text, so a cell that is not "
-                                       "UTF-8 stops birow with a UnicodeDecodeError traceback, not one line")
 def test_cell_not_utf8(tmp_path, capsys):
     out = tmp_path / "out.mag"
     code = main(["retarget", str(CASES / "latin1_label.mag"), "--from", ROWS333, "--to", ROWS333, "--rules", RULES,

@@ -79,8 +79,6 @@ def test_device_files_garbled(rows333):
     raises_naming(CASES / "no_ends.spice", device_problems, INV_MAG, CASES / "no_ends.spice", rows333)
 
 
-@pytest.mark.xfail(strict=True, reason="schematic.devices calls float() on the w and l words unchecked, so a size "
-                                       "such as w=0.65u raises ValueError instead of BirowError")
 def test_device_size_with_unit(rows333):
     path = CASES / "inv_1_unit_suffix.spice"
     raises_naming(path, device_problems, INV_MAG, path, rows333)

@@ -49,16 +49,11 @@ def test_magic_cuts_rails_around_contacts():
     assert len(mag.layers["metal1"]) > 2
 
 
-@pytest.mark.xfail(strict=True, reason="magfile.parse treats error_p, error_s and error_ps as sections without "
-                                       "rects, but Magic 8.3 saves DRC error tiles there as rect lines, so such "
-                                       "a file cannot be read")
 def test_drc_error_tiles_read():
     mag = magfile.read(CASES / "drc_error_tiles.mag")
     assert rects(mag) == rects(magfile.read(ROOT / "lib/mag/birow_r333__fill_1.mag"))
 
 
-@pytest.mark.xfail(strict=True, reason="magfile.read catches only OSError from read_text, so a file that is not "
-                                       "UTF-8 raises UnicodeDecodeError instead of BirowError")
 def test_latin1_label():
     path = CASES / "latin1_label.mag"
     with pytest.raises(BirowError) as error:

@@ -57,19 +57,13 @@ def test_bad_rules(name, words):
     fails_naming(load_rules, CASES / name, *words)
 
 
-@pytest.mark.xfail(strict=True, reason="template.to_units rounds the value before checking it, so a nan (which "
-                                       "TOML allows) raises ValueError instead of BirowError")
 def test_template_nan():
     fails_naming(load_template, CASES / "rows333_nan_height.toml", "row_height")
 
 
-@pytest.mark.xfail(strict=True, reason="load_template never checks that the pin track and met1 pitches are "
-                                       "positive, so a zero pitch loads and later divides by zero in Tracks.on")
 def test_template_zero_pitch():
     fails_naming(load_template, CASES / "rows333_zero_pitch.toml", "pin_tracks_x.pitch")
 
 
-@pytest.mark.xfail(strict=True, reason="template.load_toml catches OSError and TOMLDecodeError only, and tomllib "
-                                       "raises UnicodeDecodeError for a file that is not UTF-8")
 def test_template_not_utf8():
     fails_naming(load_template, CASES / "rows333_latin1.toml")

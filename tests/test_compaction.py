@@ -1,0 +1,148 @@
+from pathlib import Path
+
+import pytest
+
+from birow import magfile
+from birow.cli import main
+from birow.magfile import Port, Rect
+from birow.place import ALL_PLANES, LI, Axis, Placer, li_run
+from birow.sticks import PortLabel, Shape, StickCell
+from birow.template import Tracks
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+
+
+def cell(shapes, width=600, pins=()):
+    return StickCell(name="birow_r272__case", width=width, height=544, shapes=list(shapes), devices=[],
+                     strips=[], pins=list(pins), ports={}, lef_class="CORE", lef_symmetry="X Y",
+                     site="birow_r272_site")
+
+
+def mcon(x, y=200):
+    return Shape("viali", Rect(x, y, x + 34, y + 34), "contact")
+
+
+# bands and tracks
+
+def test_anchor_picks_nearer_band_both_orders():
+    axis = Axis([(100, 134, ALL_PLANES), (300, 334, ALL_PLANES)])
+    assert axis.anchor(150) == (0, 50)
+    assert axis.anchor(290) == (1, -10)
+
+
+def test_anchor_tie_goes_to_lower_band():
+    axis = Axis([(100, 134, ALL_PLANES), (300, 334, ALL_PLANES)])
+    assert axis.anchor(217)[0] == 0
+
+
+def test_anchor_skips_band_of_another_plane():
+    # an li1 edge inside a gate's span hangs from the contact, not from the gate
+    axis = Axis([(100, 134, {"active", "locali"}), (145, 175, {"active"})])
+    assert axis.anchor(150, LI) == (0, 50)
+    assert axis.anchor(150, {"active"}) == (1, 5)
+
+
+def test_tracks_nearest_both_orders():
+    tracks = Tracks(48, 96)
+    assert tracks.nearest(95) == 48
+    assert tracks.nearest(97) == 144
+    assert tracks.nearest(191) == 144
+    assert tracks.nearest(193) == 240
+
+
+def test_tracks_inside_edges():
+    tracks = Tracks(48, 96)
+    assert tracks.inside(48, 48) == [48]
+    assert tracks.inside(49, 143) == []
+    assert tracks.inside(47, 144) == [48, 144]
+
+
+# x packing against the rule table
+
+def pack(shapes, rows272, rules, width=600, pins=()):
+    placer = Placer(cell(shapes, width, pins), rows272, rows272, rules, "case")
+    return placer, placer.place_x(shapes)
+
+
+def test_contacts_pack_to_mcon_spacing(rows272, rules):
+    placer, placed = pack([mcon(100), mcon(400)], rows272, rules)
+    first, second = (s.rect for s in placed)
+    # half of ct.2 from the edge, then ct.2 between them
+    assert first.x0 == 19
+    assert second.x0 - first.x1 == 38
+
+
+def test_gap_just_under_rule_is_kept(rows272, rules):
+    placer, placed = pack([mcon(100), mcon(100 + 34 + 37)], rows272, rules)
+    first, second = (s.rect for s in placed)
+    assert second.x0 - first.x1 == 37
+
+
+def test_gap_just_over_rule_is_packed(rows272, rules):
+    placer, placed = pack([mcon(100), mcon(100 + 34 + 39)], rows272, rules)
+    first, second = (s.rect for s in placed)
+    assert second.x0 - first.x1 == 38
+
+
+def test_width_rounds_up_to_sites(rows272, rules):
+    placer, placed = pack([mcon(100)], rows272, rules)
+    # 19 + 34 + 19 needs one 0.46 um site
+    assert placer.x_positions[-1] == 92
+
+
+def test_pin_moves_band_onto_track(rows272, rules):
+    pad = Shape("locali", Rect(60, 200, 140, 234), "wire")
+    label = PortLabel("A", "locali", 100, 217, Port(1))
+    placer, placed = pack([pad, mcon(400)], rows272, rules, pins=[label])
+    # the pad has no rigid band of its own, so it hangs from the edge band and holds the track at 46
+    run = li_run(placed, placer.map_x(100), 217, "x")
+    assert rows272.tracks_x.inside(*run)
+
+
+def test_pin_off_every_track_moves_right(rows272, rules):
+    contact = Shape("polycont", Rect(120, 200, 154, 234), "contact")
+    label = PortLabel("A", "locali", 137, 217, Port(1))
+    placer, placed = pack([contact], rows272, rules, pins=[label])
+    rect = placed[0].rect
+    # packed to 0.235 um from the edge it would span 47..81, which misses 46; it moves to cover 138
+    assert rect.x0 <= 138 <= rect.x1
+    assert rows272.tracks_x.inside(rect.x0, rect.x1) == [138]
+
+
+# y shifts
+
+def test_pin_row_shifts_up_to_target_track(rows272, rows333, rules):
+    contact = Shape("polycont", Rect(47, 221, 81, 255), "contact")
+    label = PortLabel("A", "locali", 64, 238, Port(1))
+    placer = Placer(cell([contact], 276, [label]), rows272, rows333, rules, "case")
+    placed = placer.place_y([contact])
+    # 1.105 to 1.275 um misses the 1.295 um track, so the row moves up by 0.19 um
+    assert placed[0].rect.y0 == 259
+    assert rows333.tracks_y.on(placed[0].rect.y0)
+
+
+def test_p_half_moves_with_top_rail(rows272, rows333, rules):
+    contact = Shape("pdiffc", Rect(47, 400, 81, 434), "contact")
+    placer = Placer(cell([contact], 276), rows272, rows333, rules, "case")
+    placed = placer.place_y([contact])
+    assert placed[0].rect.y0 == 400 + (666 - 544)
+
+
+# met2, via1 and a second nwell survive retargeting
+
+def test_strap_via_and_island_survive(tmp_path):
+    out = tmp_path / "birow_r333__strap.mag"
+    code = main(["retarget", str(CASES / "strap_and_island.mag"), "--from", str(ROOT / "templates/rows272.toml"),
+                 "--to", str(ROOT / "templates/rows333.toml"), "--rules", str(ROOT / "rules/sky130.toml"),
+                 "--out", str(out)])
+    assert code == 0
+    mag = magfile.read(out)
+    width = mag.bbox().x1
+    vias = mag.layers["via1"]
+    assert [(r.width, r.height) for r in vias] == [(30, 30)]
+    strap = mag.layers["metal2"]
+    assert min(r.x0 for r in strap) == 0 and max(r.x1 for r in strap) == width
+    islands = [r for r in mag.layers["nwell"] if r.y1 < 333]
+    assert [(r.height) for r in islands] == [70]
+    assert len(mag.layers["nsubdiffcont"]) == 1

@@ -36,3 +36,5 @@ In y the bands are only ever shifted. Bands below the implant edge keep their di
 In x the bands are packed from the left against `rules/sky130.toml`. Each band goes as far left as the width, spacing and cell-edge rules allow against the bands before it, and a band whose pin li1 misses every x track moves right to the next one. The cell width is then rounded up to whole sites. A gap that was already under a rule in the source (a gate's endcap against its own diffusion, say) is never shrunk. The generator uses the same placer, on columns laid out far apart, so the source cells are packed exactly as the target cells are.
 
 Rails, their mcons and the rail and well labels are not placed but drawn again from the target template.
+
+Note that Magic 8.3.629 prints "Mask-hint property number of values is not divisible by four" once for each `MASKHINTS_*` property it loads, the kit's own values included when a cell has no `GDS_FILE`. The implants in the GDS that it then writes are the hinted rectangles (read back with KLayout from `build/gds/` after `make`), so we take the message as spurious.

@@ -4,10 +4,8 @@ The generator lays the columns out far apart, then hands the result to the place
 template's site and tracks exactly as it packs a retargeted cell.
 """
 
-from dataclasses import dataclass
-
 from birow.errors import BirowError
-from birow.magfile import UNIT_UM, Port, Rect
+from birow.magfile import Port, Rect
 from birow.place import place
 from birow.sticks import MODELS, PortLabel, Shape, StickCell, planes_of
 from birow.template import load_toml, to_units
@@ -55,12 +53,6 @@ class Painter:
             else:
                 kept.append((other, tile))
         self.tiles = kept + [(layer, rect)]
-
-
-@dataclass
-class Column:
-    index: int
-    x: int
 
 
 def _um(path, table, name, prefix=""):
@@ -279,8 +271,3 @@ def generate(sticks_path, template, rules, library="birow_r272"):
         pins=labels, ports=port_map, lef_class=data["class"], lef_symmetry=data.get("symmetry", "X Y"),
         site=template.site)
     return place(cell, template, template, rules, path)
-
-
-def describe(mag):
-    box = mag.bbox()
-    return f"{box.x1 * UNIT_UM:.3f} x {box.y1 * UNIT_UM:.3f} um"

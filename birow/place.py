@@ -7,11 +7,11 @@ In x the bands are packed from the left, each as far as the rule table and the b
 """
 
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 from birow.errors import BirowError
 from birow.magfile import UNIT_UM, Label, MagFile, Port, Rect
-from birow.sticks import PLANES, RULE_LAYERS, Shape, planes_of
+from birow.sticks import PLANES, RULE_LAYERS, Shape, planes_of, roots
 
 ALL_PLANES = frozenset(PLANES)
 LI = frozenset({"locali"})
@@ -84,19 +84,8 @@ def _half(value):
 def connected_groups(shapes, layer):
     """Index of the polygon that each shape belongs to on one rule layer."""
     members = [i for i, s in enumerate(shapes) if layer in RULE_LAYERS[s.layer]]
-    parent = {i: i for i in members}
-
-    def root(i):
-        while parent[i] != i:
-            parent[i] = parent[parent[i]]
-            i = parent[i]
-        return i
-
-    for position, i in enumerate(members):
-        for j in members[position + 1:]:
-            if shapes[i].rect.touches(shapes[j].rect):
-                parent[root(i)] = root(j)
-    return {i: root(i) for i in members}
+    found = roots(len(members), lambda i, j: shapes[members[i]].rect.touches(shapes[members[j]].rect))
+    return {i: members[root] for i, root in zip(members, found)}
 
 
 class Placer:
@@ -327,9 +316,8 @@ def place(cell, source, target, rules, path):
     before = cell.shapes
     after_y = placer.place_y(before)
     # the x pass works on y-placed shapes, with the labels moved too
-    pins_y = [type(p)(p.name, p.layer, p.x, placer.map_y(p.y, p.layer), p.port) for p in cell.pins]
-    cell_y = type(cell)(**{**cell.__dict__, "pins": pins_y})
-    placer.cell = cell_y
+    pins_y = [replace(p, y=placer.map_y(p.y, p.layer)) for p in cell.pins]
+    placer.cell = replace(cell, pins=pins_y)
     after = placer.place_x(after_y)
     width = placer.x_positions[-1]
 

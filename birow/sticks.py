@@ -122,13 +122,10 @@ class StickCell:
     lef_symmetry: str
     site: str
 
-    def layers(self):
-        return sorted({s.layer for s in self.shapes})
 
-
-def merge(rects):
-    """Groups of rectangles that touch along an edge."""
-    parent = list(range(len(rects)))
+def roots(count, joined):
+    """Union-find over items 0..count-1: the root of each item's group, where joined(i, j) links two items."""
+    parent = list(range(count))
 
     def root(i):
         while parent[i] != i:
@@ -136,13 +133,18 @@ def merge(rects):
             i = parent[i]
         return i
 
-    for i, a in enumerate(rects):
-        for j in range(i + 1, len(rects)):
-            if a.touches(rects[j]):
+    for i in range(count):
+        for j in range(i + 1, count):
+            if joined(i, j):
                 parent[root(i)] = root(j)
+    return [root(i) for i in range(count)]
+
+
+def merge(rects):
+    """Groups of rectangles that touch along an edge."""
     groups = {}
-    for i in range(len(rects)):
-        groups.setdefault(root(i), []).append(rects[i])
+    for rect, root in zip(rects, roots(len(rects), lambda i, j: rects[i].touches(rects[j]))):
+        groups.setdefault(root, []).append(rect)
     return list(groups.values())
 
 

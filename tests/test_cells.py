@@ -13,8 +13,9 @@ def test_every_cell_is_here():
 
 
 @pytest.mark.parametrize("mag", TARGETS, ids=lambda path: path.stem)
-def test_devices_match_schematic(mag, rows333):
-    assert device_problems(mag, ROOT / "lib/spice" / f"{mag.stem}.spice", rows333) == []
+def test_devices_match_source_schematic(mag, rows333):
+    function = mag.stem.split("__", 1)[1]
+    assert device_problems(mag, ROOT / "cells" / function / "schematic.spice", rows333) == []
 
 
 @pytest.mark.parametrize("mag", TARGETS, ids=lambda path: path.stem)

@@ -28,6 +28,8 @@ The build needs Magic 8.3, Python 3.11, GNU make and the sky130A kit under `$PDK
 | `source/mag/` | generated source cells (`birow_r272__NAME.mag`) |
 | `lib/mag/`, `lib/lef/`, `lib/spice/` | the target library: layout, LEF written by Magic, schematics |
 | `signoff/birow.toml` | the sign-off configuration; `signoff/birow.limits.toml` is the locked specification |
+| `tests/` | pytest: cell invariants (devices, pin tracks, rails) and tests of each part; our own inputs in `tests/cases/`, files from elsewhere in `tests/fixtures/` |
+| `doc/rows.md` | the row templates, the implants and how the placer works |
 | `doc/design_review.rst` | the review findings and where each stands |
 
 ## Cells
@@ -38,4 +40,4 @@ The build needs Magic 8.3, Python 3.11, GNU make and the sky130A kit under `$PDK
 | `birow_r333__tap_1` | ties the substrate to VGND and the nwell to VPWR | 0.48 x 3.33 | 1.5984 |
 | `birow_r333__fill_1` | rails and wells only | 0.48 x 3.33 | 1.5984 |
 
-The sizes are those of the committed layout, as `signoff run signoff/birow.toml` reports them.
+The areas are the `CELL.area_um2` figures that `signoff run signoff/birow.toml` reports for the committed layout.

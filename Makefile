@@ -5,20 +5,31 @@ PYTHON ?= python3.11
 VENV := .venv
 BIROW := $(VENV)/bin/birow
 CELLS := inv_1 tap_1 fill_1
+LOGIC_CELLS := inv_1
+CORNERS := tt_025C_1v80 ss_100C_1v60
 SOURCE := templates/rows272.toml
 TARGET := templates/rows333.toml
 RULES := rules/sky130.toml
+GRID := templates/grid.toml
+LIMITS := signoff/birow.limits.toml
 TOOL := $(VENV)/.installed $(wildcard birow/*.py) $(SOURCE) $(TARGET) $(RULES)
+
+# one ngspice session or Magic run per core
+MAKEFLAGS += --jobs=$(shell nproc)
 
 SOURCE_MAG := $(CELLS:%=build/source/mag/birow_r272__%.mag)
 TARGET_MAG := $(CELLS:%=build/mag/birow_r333__%.mag)
 TARGET_LEF := $(CELLS:%=build/lef/birow_r333__%.lef) build/lef/birow_r333_site.lef
 TARGET_SPICE := $(CELLS:%=build/spice/birow_r333__%.spice)
+EXTRACTED := $(LOGIC_CELLS:%=build/extracted/birow_r333__%.spice)
+LIBERTY := $(CORNERS:%=build/liberty/birow_r333__%.lib)
+VERILOG := $(CELLS:%=build/verilog/birow_r333__%.v)
+TYPICAL := build/liberty/birow_r333__tt_025C_1v80.lib
 
 .PHONY: all check views clean
 .DELETE_ON_ERROR:
 
-all: $(SOURCE_MAG) $(TARGET_MAG) $(TARGET_LEF) $(TARGET_SPICE)
+all: $(SOURCE_MAG) $(TARGET_MAG) $(TARGET_LEF) $(TARGET_SPICE) $(LIBERTY) $(VERILOG)
 
 $(VENV)/.installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -40,13 +51,33 @@ build/lef/birow_r333_site.lef: $(TARGET) $(TOOL)
 build/spice/birow_r333__%.spice: cells/%/schematic.spice $(TOOL)
 	$(BIROW) schematic $< --cell birow_r333__$* --out $@
 
+# signoff extracts the committed layout, which is what it judges; one call for every cell, since its runs share a folder
+$(EXTRACTED) &: $(LOGIC_CELLS:%=lib/mag/birow_r333__%.mag) $(LOGIC_CELLS:%=lib/spice/birow_r333__%.spice) signoff/birow.toml
+	signoff extract signoff/birow.toml $(LOGIC_CELLS:%=birow_r333__%)
+
+define corner_rules
+build/characterised/birow_r333__%.$(1).json: build/extracted/birow_r333__%.spice cells/%/logic.toml $(GRID) $(LIMITS) $(TOOL)
+	$$(BIROW) characterise $$< --cell birow_r333__$$* --logic cells/$$*/logic.toml --grid $(GRID) --corners $(LIMITS) \
+		--corner $(1) --run build/run/characterise/$$*.$(1) --out $$@
+
+build/liberty/birow_r333__$(1).lib: $(LOGIC_CELLS:%=build/characterised/birow_r333__%.$(1).json) $(TOOL)
+	$$(BIROW) liberty $(LOGIC_CELLS:%=build/characterised/birow_r333__%.$(1).json) \
+		--lef $(LOGIC_CELLS:%=lib/lef/birow_r333__%.lef) --corners $(LIMITS) --corner $(1) --out $$@
+endef
+$(foreach corner,$(CORNERS),$(eval $(call corner_rules,$(corner))))
+
+build/verilog/birow_r333__%.v: build/spice/birow_r333__%.spice $(TYPICAL) $(GRID) $(TOOL)
+	$(BIROW) verilog --cell birow_r333__$* --schematic $< --grid $(GRID) --out $@ $(if $(wildcard cells/$*/logic.toml),--logic cells/$*/logic.toml --liberty $(TYPICAL))
+
 # copy the built views over the committed ones, to be committed with the change that moved them
 views: all
-	mkdir -p source/mag lib/mag lib/lef lib/spice
+	mkdir -p source/mag lib/mag lib/lef lib/spice lib/liberty lib/verilog
 	cp $(SOURCE_MAG) source/mag/
 	cp $(TARGET_MAG) lib/mag/
 	cp $(TARGET_LEF) lib/lef/
 	cp $(TARGET_SPICE) lib/spice/
+	cp $(LIBERTY) lib/liberty/
+	cp $(VERILOG) lib/verilog/
 
 check: all
 	$(VENV)/bin/pytest -q

@@ -58,6 +58,44 @@ def cmd_site(args, argv):
     write_site(load_template(args.template), args.out, _header(argv))
 
 
+def cmd_characterise(args, argv):
+    from birow.characterise import characterise, load_grid, load_logic, write_json
+    from birow.ngspice import load_corner
+
+    out = Path(args.out)
+    out.unlink(missing_ok=True)
+    corner = load_corner(args.corners, args.corner)
+    result = characterise(args.netlist, args.cell, load_logic(args.logic), load_grid(args.grid), corner, args.run)
+    write_json(result, out, "birow " + " ".join(argv))
+
+
+def cmd_liberty(args, argv):
+    from birow import liberty
+    from birow.ngspice import load_corner
+
+    out = Path(args.out)
+    out.unlink(missing_ok=True)
+    corner = load_corner(args.corners, args.corner)
+    tables = [liberty.load_tables(path) for path in args.tables]
+    lefs = {Path(path).stem: path for path in args.lef}
+    liberty.write(corner, tables, lefs, out, _header(argv).lstrip("# "), args.library)
+
+
+def cmd_verilog(args, argv):
+    from birow import liberty, verilog
+    from birow.characterise import load_grid, load_logic, subckt_ports
+
+    out = Path(args.out)
+    out.unlink(missing_ok=True)
+    ports = subckt_ports(args.schematic, args.cell)
+    logic = load_logic(args.logic) if args.logic else None
+    if logic and not args.liberty:
+        raise BirowError(args.logic, "a cell with logic needs --liberty for its specify delays")
+    library = liberty.read(args.liberty) if logic else None
+    index = load_grid(args.grid).specify if logic else None
+    verilog.write(args.cell, ports, logic, library, args.liberty, index, out, _header(argv).lstrip("# "))
+
+
 def parser():
     top = argparse.ArgumentParser(prog="birow", description="retarget pass-transistor cells between row templates")
     steps = top.add_subparsers(dest="step", required=True)
@@ -92,6 +130,35 @@ def parser():
     step.add_argument("--tuning", default=None)
     step.add_argument("--out", required=True)
     step.set_defaults(action=cmd_schematic)
+
+    step = steps.add_parser("characterise", help="tables of one cell at one corner, from one ngspice session")
+    step.add_argument("netlist", help="the netlist that signoff extract wrote")
+    step.add_argument("--cell", required=True, help="full cell name, such as birow_r333__inv_1")
+    step.add_argument("--logic", required=True, help="the cell's logic.toml")
+    step.add_argument("--grid", required=True, help="the index grid")
+    step.add_argument("--corners", required=True, help="TOML file with the [[corner]] entries")
+    step.add_argument("--corner", required=True)
+    step.add_argument("--run", required=True, help="the worker's own run folder")
+    step.add_argument("--out", required=True, help="tables as JSON")
+    step.set_defaults(action=cmd_characterise)
+
+    step = steps.add_parser("liberty", help="one Liberty file of every characterised cell at one corner")
+    step.add_argument("tables", nargs="+", help="characterised tables (JSON), one a cell")
+    step.add_argument("--lef", nargs="+", required=True, help="the cells' LEF, for their areas")
+    step.add_argument("--corners", required=True)
+    step.add_argument("--corner", required=True)
+    step.add_argument("--library", default="birow_r333")
+    step.add_argument("--out", required=True)
+    step.set_defaults(action=cmd_liberty)
+
+    step = steps.add_parser("verilog", help="the Verilog model of one cell")
+    step.add_argument("--cell", required=True, help="full cell name")
+    step.add_argument("--schematic", required=True, help="the target schematic, for the port order")
+    step.add_argument("--logic", help="the cell's logic.toml; none for tap and fill")
+    step.add_argument("--liberty", help="the Liberty whose tables give the specify delays")
+    step.add_argument("--grid", required=True, help="the index grid, which states the specify index")
+    step.add_argument("--out", required=True)
+    step.set_defaults(action=cmd_verilog)
 
     step = steps.add_parser("site", help="the LEF of a template's site")
     step.add_argument("template")

@@ -1,0 +1,373 @@
+"""Liberty: written from the characterised tables of every cell at one corner, and read back for tables and areas."""
+
+import json
+import math
+import os
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from birow.errors import BirowError
+from birow.function import parse
+from birow.ngspice import GROUND_PORTS, POWER_PORTS, Corner
+
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+ENERGIES = ("rise_power", "fall_power")
+FOOTPRINTS = {"inv": "inv", "buf": "buf", "conb": "conb"}
+
+
+# Reading
+
+@dataclass
+class Group:
+    kind: str
+    name: str
+    attributes: dict = field(default_factory=dict)
+    complex: dict = field(default_factory=dict)
+    groups: list = field(default_factory=list)
+
+    def all(self, kind):
+        return [group for group in self.groups if group.kind == kind]
+
+    def one(self, kind, name=None):
+        found = [group for group in self.groups if group.kind == kind and (name is None or group.name == name)]
+        if len(found) != 1:
+            raise KeyError(f"{self.kind} {self.name} has {len(found)} {kind} groups named {name}")
+        return found[0]
+
+
+TOKENS = re.compile(r'\s*(?:("(?:[^"\\]|\\.)*")|([{}();:,])|([^\s{}();:,"]+))', re.S)
+
+
+def read(path):
+    """The library group of a Liberty file."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise BirowError(path, f"cannot read ({error.strerror})") from None
+    except UnicodeDecodeError as error:
+        raise BirowError(path, f"not text: byte {error.start} is not UTF-8") from None
+    text = re.sub(r"/\*.*?\*/", lambda match: "\n" * match.group(0).count("\n"), text, flags=re.S)
+    text = text.replace("\\\n", " \n")
+    tokens = []
+    line = 1
+    at = 0
+    while at < len(text):
+        match = TOKENS.match(text, at)
+        if not match or match.end() == at:
+            if text[at:].strip():
+                raise BirowError(path, f"line {line}: cannot read {text[at:at + 20]!r}")
+            break
+        line += text.count("\n", at, match.end())
+        if match.group(0).strip():
+            tokens.append((match.group(1) or match.group(2) or match.group(3), line))
+        at = match.end()
+    position = 0
+
+    def fail(message):
+        number = tokens[min(position, len(tokens) - 1)][1] if tokens else 1
+        raise BirowError(path, f"line {number}: {message}")
+
+    def take(expected=None):
+        nonlocal position
+        if position >= len(tokens):
+            fail("the file ends inside a group")
+        token = tokens[position][0]
+        if expected is not None and token != expected:
+            fail(f"expected {expected!r}, found {token!r}")
+        position += 1
+        return token
+
+    def arguments():
+        take("(")
+        words = []
+        while tokens[position][0] != ")" if position < len(tokens) else fail("an argument list is not closed"):
+            token = take()
+            if token != ",":
+                words.append(token.strip('"'))
+        take(")")
+        return words
+
+    def body(group):
+        while True:
+            if position >= len(tokens):
+                fail(f"group {group.kind} is not closed")
+            if tokens[position][0] == "}":
+                take()
+                return group
+            name = take()
+            if position < len(tokens) and tokens[position][0] == ":":
+                take()
+                value = take().strip('"')
+                take(";")
+                group.attributes[name] = value
+                continue
+            words = arguments()
+            if position < len(tokens) and tokens[position][0] == "{":
+                take()
+                group.groups.append(body(Group(name, words[0] if words else "")))
+            else:
+                if position < len(tokens) and tokens[position][0] == ";":
+                    take()
+                group.complex.setdefault(name, []).append(words)
+
+    if not tokens:
+        raise BirowError(path, "empty")
+    kind = take()
+    words = arguments()
+    take("{")
+    library = body(Group(kind, words[0] if words else ""))
+    if kind != "library":
+        raise BirowError(path, f"line 1: the top group is {kind}, not library")
+    if position != len(tokens):
+        fail("text after the library group")
+    return library
+
+
+def numbers(words, path, what):
+    try:
+        return [float(value) for word in words for value in word.split(",") if value.strip()]
+    except ValueError:
+        raise BirowError(path, f"{what}: not a list of numbers") from None
+
+
+@dataclass
+class Table:
+    index_1: list
+    index_2: list
+    values: list            # rows along index_1
+
+    def at(self, i, j):
+        return self.values[i][j]
+
+
+def table(group, path):
+    """A two-dimensional table from its group, which holds index_1, index_2 and values."""
+    what = f"{group.kind} table"
+    if "index_1" not in group.complex or "index_2" not in group.complex or "values" not in group.complex:
+        raise BirowError(path, f"{what} without index_1, index_2 and values")
+    first = numbers(group.complex["index_1"][0], path, what)
+    second = numbers(group.complex["index_2"][0], path, what)
+    flat = numbers(group.complex["values"][0], path, what)
+    if len(flat) != len(first) * len(second):
+        raise BirowError(path, f"{what}: {len(flat)} values for a {len(first)} by {len(second)} index")
+    return Table(first, second, [flat[k * len(second):(k + 1) * len(second)] for k in range(len(first))])
+
+
+def cell_group(library, name, path):
+    found = [group for group in library.all("cell") if group.name == name]
+    if len(found) != 1:
+        raise BirowError(path, f"cell {name} appears {len(found)} times, not once")
+    return found[0]
+
+
+def timing_table(library, cell, output, related, kind, path):
+    """A delay or slew table of one arc."""
+    group = cell_group(library, cell, path)
+    pins = [pin for pin in group.all("pin") if pin.name == output]
+    if len(pins) != 1:
+        raise BirowError(path, f"cell {cell} has no single pin {output}")
+    timings = [timing for timing in pins[0].all("timing") if timing.attributes.get("related_pin") == related]
+    if len(timings) != 1:
+        raise BirowError(path, f"pin {output} of {cell} has {len(timings)} timing groups related to {related}, not one")
+    kinds = timings[0].all(kind)
+    if len(kinds) != 1:
+        raise BirowError(path, f"the timing of {output} from {related} in {cell} has no single {kind}")
+    return table(kinds[0], path)
+
+
+# Writing
+
+def lef_size(path, cell):
+    """(width, height) in um of the MACRO in a LEF file."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise BirowError(path, f"cannot read ({error.strerror})") from None
+    macro = re.search(rf"(?s)^\s*MACRO\s+{re.escape(cell)}\s*$(.*?)^\s*END\s+{re.escape(cell)}\s*$", text, re.M)
+    if not macro:
+        raise BirowError(path, f"no MACRO {cell}")
+    size = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", macro.group(1), re.M)
+    if not size:
+        raise BirowError(path, f"MACRO {cell} has no SIZE")
+    try:
+        return float(size.group(1)), float(size.group(2))
+    except ValueError:
+        raise BirowError(path, f"MACRO {cell}: cannot read SIZE {size.group(1)} BY {size.group(2)}") from None
+
+
+def load_tables(path):
+    path = Path(path)
+    try:
+        data = json.loads(path.read_text())
+    except OSError as error:
+        raise BirowError(path, f"cannot read ({error.strerror})") from None
+    except json.JSONDecodeError as error:
+        raise BirowError(path, f"line {error.lineno}: not JSON ({error.msg})") from None
+    for key in ("cell", "corner", "vdd", "temp", "ports", "functions", "slews_ns", "loads_pf", "arcs", "pins", "leakage"):
+        if key not in data:
+            raise BirowError(path, f"missing field '{key}'")
+    for arc in data["arcs"]:
+        for key in ("input", "output", "sense", *TABLES, *ENERGIES):
+            if key not in arc:
+                raise BirowError(path, f"an arc lacks field '{key}'")
+            if key in TABLES + ENERGIES:
+                rows = arc[key]
+                if (len(rows) != len(data["slews_ns"]) or any(len(row) != len(data["loads_pf"]) for row in rows)
+                        or not all(isinstance(v, (int, float)) and math.isfinite(v) for row in rows for v in row)):
+                    raise BirowError(path, f"arc {arc['input']} to {arc['output']}: field '{key}' is not a "
+                                           f"{len(data['slews_ns'])} by {len(data['loads_pf'])} table of numbers")
+    data["path"] = str(path)
+    return data
+
+
+def _list(values):
+    return ", ".join(f"{value:.6g}" for value in values)
+
+
+def _values(rows, indent):
+    joiner = ", \\\n" + indent + "        "
+    return "values (" + joiner.join(f'"{_list(row)}"' for row in rows) + ");"
+
+
+def _table(kind, template, slews, loads, rows, indent):
+    return [f"{indent}{kind} (\"{template}\") {{",
+            f"{indent}    index_1 (\"{_list(slews)}\");",
+            f"{indent}    index_2 (\"{_list(loads)}\");",
+            f"{indent}    {_values(rows, indent)}",
+            f"{indent}}}"]
+
+
+def _when(state):
+    return " & ".join(pin if level else f"!{pin}" for pin, level in state.items()) or "1"
+
+
+def footprint(cell):
+    function = cell.split("__")[-1].rsplit("_", 1)[0]
+    return FOOTPRINTS.get(function, function)
+
+
+def write(corner, tables, lefs, out, header, library):
+    """One Liberty file: corner is a Corner, tables the characterised data of each cell at it."""
+    if not tables:
+        raise BirowError(out, "no characterised cell to write")
+    for data in tables:
+        if data["corner"] != corner.name or abs(data["vdd"] - corner.vdd) > 1e-9 or abs(data["temp"] - corner.temp) > 1e-9:
+            raise BirowError(data["path"], f"characterised at {data['corner']}, not at {corner.name}")
+    slews = tables[0]["slews_ns"]
+    supplies = {port: corner.vdd for port in POWER_PORTS} | {port: 0.0 for port in GROUND_PORTS}
+    for name, volts in corner.params.items():
+        supplies[name.upper()] = volts
+    lines = [f"/* {header} */",
+             f'library ("{library}__{corner.name}") {{',
+             '    technology ("cmos");',
+             '    delay_model : "table_lookup";',
+             '    bus_naming_style : "%s[%d]";',
+             '    time_unit : "1ns";',
+             '    voltage_unit : "1V";',
+             '    current_unit : "1mA";',
+             '    pulling_resistance_unit : "1kohm";',
+             '    leakage_power_unit : "1nW";',
+             '    capacitive_load_unit (1, "pf");',
+             "    default_cell_leakage_power : 0;",
+             "    default_fanout_load : 1;",
+             "    default_inout_pin_cap : 0;",
+             "    default_input_pin_cap : 0;",
+             "    default_output_pin_cap : 0;",
+             f"    default_max_transition : {slews[-1]:g};",
+             *(f"    {kind}_threshold_pct_{edge} : 50;" for kind in ("input", "output") for edge in ("rise", "fall")),
+             *(f"    slew_{side}_threshold_pct_{edge} : {value};" for side, value in (("lower", 20), ("upper", 80))
+               for edge in ("rise", "fall")),
+             "    slew_derate_from_library : 1;",
+             "    nom_process : 1;",
+             f"    nom_voltage : {corner.vdd:g};",
+             f"    nom_temperature : {corner.temp:g};",
+             f'    operating_conditions ("{corner.name}") {{',
+             "        process : 1;",
+             f"        voltage : {corner.vdd:g};",
+             f"        temperature : {corner.temp:g};",
+             "    }",
+             f'    default_operating_conditions : "{corner.name}";',
+             *(f'    voltage_map ("{port}", {volts:g});' for port, volts in supplies.items()),
+             '    lu_table_template ("delay_7x7") {',
+             "        variable_1 : input_net_transition;",
+             "        variable_2 : total_output_net_capacitance;",
+             f'        index_1 ("{_list(range(1, len(slews) + 1))}");',
+             f'        index_2 ("{_list(range(1, len(tables[0]["loads_pf"]) + 1))}");',
+             "    }",
+             '    power_lut_template ("energy_7x7") {',
+             "        variable_1 : input_transition_time;",
+             "        variable_2 : total_output_net_capacitance;",
+             f'        index_1 ("{_list(range(1, len(slews) + 1))}");',
+             f'        index_2 ("{_list(range(1, len(tables[0]["loads_pf"]) + 1))}");',
+             "    }"]
+    for data in sorted(tables, key=lambda data: data["cell"]):
+        if data["slews_ns"] != slews or len(data["loads_pf"]) != len(tables[0]["loads_pf"]):
+            raise BirowError(data["path"], "its index grid differs from the other cells'")
+        lines += _cell(data, lefs, supplies)
+    lines += ["}", ""]
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    scratch = out.with_name(out.name + ".partial")
+    scratch.write_text("\n".join(lines))
+    os.replace(scratch, out)
+
+
+def _cell(data, lefs, supplies):
+    cell = data["cell"]
+    lef = lefs.get(cell)
+    if lef is None:
+        raise BirowError(data["path"], f"no LEF given for {cell}")
+    width, height = lef_size(lef, cell)
+    leakage = [entry["nw"] for entry in data["leakage"]]
+    lines = [f'    cell ("{cell}") {{',
+             f"        area : {width * height:.6g};",
+             f'        cell_footprint : "{footprint(cell)}";',
+             f"        cell_leakage_power : {sum(leakage) / len(leakage):.6g};"]
+    for entry in data["leakage"]:
+        lines += ["        leakage_power () {",
+                  f'            when : "{_when(entry["state"])}";',
+                  f"            value : {entry['nw']:.6g};",
+                  "        }"]
+    for port in data["ports"]:
+        if port in supplies:
+            kind = "primary_ground" if supplies[port] == 0 else "primary_power"
+            lines += [f'        pg_pin ("{port}") {{', f"            pg_type : {kind};", f'            voltage_name : "{port}";', "        }"]
+    for pin, figures in data["pins"].items():
+        lines += [f'        pin ("{pin}") {{',
+                  "            direction : input;",
+                  f"            capacitance : {figures['capacitance']:.6g};",
+                  f"            rise_capacitance : {figures['rise_capacitance']:.6g};",
+                  f"            fall_capacitance : {figures['fall_capacitance']:.6g};",
+                  f"            max_transition : {data['slews_ns'][-1]:g};",
+                  '            related_power_pin : "VPWR";',
+                  '            related_ground_pin : "VGND";',
+                  "        }"]
+    for output, text in data["functions"].items():
+        function = parse(text, (data["path"], f"functions.{output}"))
+        lines += [f'        pin ("{output}") {{',
+                  "            direction : output;",
+                  f'            function : "{function.liberty()}";',
+                  f"            max_capacitance : {data['loads_pf'][-1]:.6g};",
+                  '            related_power_pin : "VPWR";',
+                  '            related_ground_pin : "VGND";']
+        for arc in data["arcs"]:
+            if arc["output"] != output:
+                continue
+            lines += ["            timing () {",
+                      f'                related_pin : "{arc["input"]}";',
+                      f"                timing_sense : {arc['sense']};",
+                      "                timing_type : combinational;"]
+            for kind in TABLES:
+                lines += _table(kind, "delay_7x7", data["slews_ns"], data["loads_pf"], arc[kind], " " * 16)
+            lines += ["            }",
+                      "            internal_power () {",
+                      f'                related_pin : "{arc["input"]}";']
+            for kind in ENERGIES:
+                lines += _table(kind, "energy_7x7", data["slews_ns"], data["loads_pf"], arc[kind], " " * 16)
+            lines += ["            }"]
+        lines += ["        }"]
+    lines += ["    }"]
+    return lines

@@ -65,8 +65,9 @@ now part of "the birow architecture".
      - The logic check at the two 0.6 V corners carries the 0.6 V function requirement.
        The shifter sets ``bias`` and ``levels`` and must work with VDDL equal to VPWR.
      - Logic check at all eight corners.
-     - Partly. The locked specification sets ``step_ns = 1000``. The check runs once the
-       Liberty exists (``birow:logic``, ``birow:liberty``).
+     - Partly. The locked specification sets ``step_ns = 1000``, and signoff's logic check
+       passes ``inv_1`` at all eight corners. The shifter is not drawn yet
+       (``release1:cell:lsbuf_lh_1``).
    * - 6
      - At fs (slow nfet, fast pfet) and 0.6 V, minimum pass devices leave the pass node
        at 0.36 V against a 0.39 V switching point, so the pass cells never flip.
@@ -75,7 +76,7 @@ now part of "the birow architecture".
        devices in the tuning pass, and allow a weak long-channel keeper only if it holds
        at both skewed corners.
      - Logic at ``fs_025C_0v60`` and ``sf_025C_0v60``, and the restore rows.
-     - Does not exist yet (``birow:logic``, ``birow:spec:restore_margin``,
+     - Does not exist yet (``birow:spec:restore_margin``,
        ``birow:spec:restore_settle``, ``release1:cell:pmux2i_1``,
        ``release1:cell:cplxor2_1``, ``release1:cell:cpland2_1``).
    * - 7

@@ -8,14 +8,14 @@ On a fresh machine, from the top of the repository:
 
 | command | does |
 |---|---|
-| `make` | makes `.venv` with the `birow` tool, generates the source cells, retargets them and writes LEF, GDS and target schematics into `build/` |
+| `make` | makes `.venv` with the `birow` tool, generates the source cells, retargets them, writes LEF, GDS and target schematics, extracts the committed layout with `signoff extract`, characterises it and writes Liberty and Verilog, all into `build/` |
 | `make check` | `make`, then `pytest`, prints `signoff/pending`, and runs `signoff run signoff/birow.toml` |
 
-`make views` copies the built views over the committed ones (`source/mag`, `lib/mag`, `lib/lef`, `lib/spice`), to be committed with the change that moved them. signoff holds the committed views to the rebuilt ones.
+`make views` copies the built views over the committed ones (`source/mag`, `lib/mag`, `lib/lef`, `lib/spice`, `lib/liberty`, `lib/verilog`), to be committed with the change that moved them. signoff holds the committed views to the rebuilt ones. The Makefile runs one job per core.
 
 ## Tools
 
-The build needs Magic 8.3, Python 3.11, GNU make and the sky130A kit under `$PDK_ROOT`. Sign-off needs `signoff`, the machine's sign-off command, which runs Magic, netgen, KLayout and ngspice itself. Only a last line of `SIGNOFF PASS` from `signoff run signoff/birow.toml` means the library is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, one row each with its reason, and the release is not done until that list is empty.
+The build needs Magic 8.3, ngspice 45, Python 3.11, GNU make and the sky130A kit under `$PDK_ROOT`, and it calls `signoff extract` for the netlists that it characterises. Sign-off needs `signoff`, the machine's sign-off command, which runs Magic, netgen, KLayout and ngspice itself. Only a last line of `SIGNOFF PASS` from `signoff run signoff/birow.toml` means the library is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, one row each with its reason, and the release is not done until that list is empty.
 
 ## Layout of the repository
 
@@ -23,13 +23,17 @@ The build needs Magic 8.3, Python 3.11, GNU make and the sky130A kit under `$PDK
 |---|---|
 | `cells/NAME/sticks.toml` | the stick description of a source cell |
 | `cells/NAME/schematic.spice` | its hand-written schematic |
+| `cells/NAME/logic.toml` | the function of each output and the drive, for cells with logic |
+| `templates/grid.toml` | the slew and load index of every timing and energy table |
 | `templates/rows272.toml`, `templates/rows333.toml` | the row templates |
 | `rules/sky130.toml` | the kit's rules that the placer packs against |
 | `source/mag/` | generated source cells (`birow_r272__NAME.mag`) |
 | `lib/mag/`, `lib/lef/`, `lib/spice/` | the target library: layout, LEF written by Magic, schematics |
+| `lib/liberty/`, `lib/verilog/` | Liberty at `tt_025C_1v80` and `ss_100C_1v60`, and a Verilog model per cell |
 | `signoff/birow.toml` | the sign-off configuration; `signoff/birow.limits.toml` is the locked specification |
 | `tests/` | pytest: cell invariants (devices, pin tracks, rails) and tests of each part; our own inputs in `tests/cases/`, files from elsewhere in `tests/fixtures/` |
 | `doc/rows.md` | the row templates, the implants and how the placer works |
+| `doc/characterisation.md` | the ngspice bench, the definitions of every table and the index grid |
 | `doc/design_review.rst` | the review findings and where each stands |
 
 ## Cells

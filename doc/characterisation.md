@@ -1,0 +1,59 @@
+# Characterisation
+
+Every cell with logic is simulated on the netlist that `signoff extract` writes from its committed layout, which is the same netlist that signoff simulates again when it judges the Liberty. Each cell and corner gets one ngspice process (`birow characterise`). It loads the kit's models from `libs.tech/combined/sky130.lib.spice` once, and every transient and operating point of that cell at that corner is a run inside the session, changed with `alter` between runs. The session runs with one thread, so `make` runs one session per core.
+
+The results go into a JSON file per cell and corner under `build/characterised/`. `birow liberty` collects those into one Liberty file per corner, and `birow verilog` writes each cell's model from its function and the typical Liberty.
+
+| corner | process | VPWR | temperature | Liberty |
+|---|---|---|---|---|
+| `tt_025C_1v80` | tt | 1.80 V | 25 C | `lib/liberty/birow_r333__tt_025C_1v80.lib` |
+| `ss_100C_1v60` | ss | 1.60 V | 100 C | `lib/liberty/birow_r333__ss_100C_1v60.lib` |
+
+The corners are read by name from the locked specification (`signoff/birow.limits.toml`), so the supply and temperature cannot drift from what signoff simulates.
+
+## The bench
+
+The cell sits between ideal sources. VPWR and VPB are separate sources at the corner's supply, VGND and VNB separate sources at 0 V. Each input is driven by a straight ramp whose 20% to 80% time is the table's slew, so the whole ramp lasts slew / 0.6. Each output carries an ideal capacitor, the table's load.
+
+For each arc the input rises and later falls back, with every other input held at one side state, so one transient gives both output edges. After each ramp the run waits 20 ns (`settle_ns` in `templates/grid.toml`), and the output must then be within 2% of its rail or the command fails. Where an input has several side states that let it turn the output over, every side state is run at every grid point and each table entry comes from the slowest one there.
+
+| figure | definition |
+|---|---|
+| delay | input at 50% of the supply to output at 50% |
+| slew | output from 20% to 80% of the supply, either way |
+| internal energy, output rise | energy from all supplies over the edge's window, less their standing current at its end, less the load's C V^2 |
+| internal energy, output fall | energy from all supplies over the edge's window, less their standing current at its end |
+| input capacitance | charge from the input's source over its edge window, less its standing current, over the supply; rise and fall separately, at the first grid point |
+| leakage | power from the supplies at the DC operating point of each input state, with gmin of 1e-15 |
+
+The load's C V^2 goes wholly against the rising edge, so the falling edge's internal energy is what the supplies give while the output falls. The kit splits the load's energy between the two edges instead, which makes its `fall_power` negative at larger loads. The sum of rise and fall is the same either way, and that sum is what a power tool adds to the load's switching energy. Our `fall_power` is slightly negative too, because the rising input couples charge through the Miller capacitance back into VPWR before the output falls.
+
+`alter` can accept a value and change nothing, so every run is compared with its neighbours in slew and in load, and a run whose output waveform equals a neighbour's fails the command.
+
+## The index grid
+
+The tables are 7 slews by 7 loads, with loads scaled by the cell's `drive` (in `cells/NAME/logic.toml`).
+
+| index | values |
+|---|---|
+| slew (ns) | 0.01, 0.039, 0.0878, 0.1976, 0.4445, 1.0, 1.5 |
+| load (pF, drive 1) | 0.0005, 0.00894, 0.01854, 0.03845, 0.07973, 0.12, 0.16535 |
+
+Seven by seven keeps one arc at 49 transients, so even a cell with several arcs and side states stays under 300 runs a corner, about one minute of one core. The points are taken from the index of the kit's `sky130_fd_sc_hs__inv_1`, whose slews run from 0.01 to 1.5 ns and whose `max_capacitance` is 0.164 pF, so that a comparison with the kit can read both tables at a shared point. They are spaced roughly evenly on a log scale, which keeps the sharp bend of delay at low slew and low load between close points. The last load is the output's `max_capacitance` and the last slew each input's `max_transition`.
+
+The Verilog `specify` delays are the typical corner's `cell_rise` and `cell_fall` at slew index 2 and load index 2 (0.0878 ns and 0.01854 pF for a drive of 1), rounded to the 1 ps precision of the `timescale`.
+
+## Cost
+
+Measured with `/usr/bin/time` on `birow characterise` for `inv_1`, one ngspice start and 51 runs (49 transients, 2 operating points) at each corner:
+
+| corner | wall time | CPU time |
+|---|---|---|
+| `tt_025C_1v80` | 12.3 s | 12.2 s |
+| `ss_100C_1v60` | 10.0 s | 10.0 s |
+
+About 8 s of each is the model load.
+
+## Cells without logic
+
+`tap_1` and `fill_1` have no signal pins. They get a Verilog module with their supply ports only, under `USE_POWER_PINS`, and no Liberty entry, as in the kit's own Liberty files.

@@ -26,7 +26,7 @@ LIBERTY := $(CORNERS:%=build/liberty/birow_r333__%.lib)
 VERILOG := $(CELLS:%=build/verilog/birow_r333__%.v)
 TYPICAL := build/liberty/birow_r333__tt_025C_1v80.lib
 
-.PHONY: all check views clean
+.PHONY: all check views kit clean
 .DELETE_ON_ERROR:
 
 all: $(SOURCE_MAG) $(TARGET_MAG) $(TARGET_LEF) $(TARGET_SPICE) $(LIBERTY) $(VERILOG)
@@ -78,6 +78,12 @@ views: all
 	cp $(TARGET_SPICE) lib/spice/
 	cp $(LIBERTY) lib/liberty/
 	cp $(VERILOG) lib/verilog/
+
+# the kit comparison, from the committed Liberty
+kit: $(VENV)/.installed
+	$(BIROW) kit --ours lib/liberty/birow_r333__tt_025C_1v80.lib \
+		--kit $(FLOW_HOME)/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib \
+		--cell birow_r333__inv_1 --kit-cell sky130_fd_sc_hs__inv_1 --slew 0.03903 --load 0.00894 --out doc/kit_comparison.md
 
 check: all
 	$(VENV)/bin/pytest -q

@@ -187,6 +187,17 @@ class Bench:
         return -measure.integral(waves.time, current, start, stop, measure.at(waves.time, current, stop))
 
 
+def check_moved(grid_runs, output, where):
+    """Every swept value must move the result: a run whose output equals its neighbour's in slew or load means that
+    an alter did nothing. grid_runs holds run names by slew, then load."""
+    for i, row in enumerate(grid_runs):
+        for j, run in enumerate(row):
+            neighbours = ([grid_runs[i - 1][j]] if i else []) + ([row[j - 1]] if j else [])
+            for other in neighbours:
+                if output(run) == output(other):
+                    raise BirowError(where, f"runs {other} and {run} gave the same output: a swept value did not move the result")
+
+
 def characterise(netlist, cell, logic, grid, corner, folder):
     """The tables of one cell at one corner, as a dictionary ready for JSON."""
     ports = subckt_ports(netlist, cell)
@@ -230,15 +241,10 @@ def characterise(netlist, cell, logic, grid, corner, folder):
     waves = session.run()
     where = session.folder / "session.log"
 
-    # every swept value must move the result: a run equal to its neighbour means an alter did nothing
     for a, arc in enumerate(arcs):
         for s in range(len(arc.sides)):
-            for i in range(len(slews)):
-                for j in range(len(loads)):
-                    run = f"arc{a}_side{s}_slew{i}_load{j}"
-                    for other in ([f"arc{a}_side{s}_slew{i - 1}_load{j}"] if i else []) + ([f"arc{a}_side{s}_slew{i}_load{j - 1}"] if j else []):
-                        if waves[run][f"v({node(arc.output)})"] == waves[other][f"v({node(arc.output)})"]:
-                            raise BirowError(where, f"runs {other} and {run} gave the same {arc.output}: a swept value did not move the result")
+            grid_runs = [[f"arc{a}_side{s}_slew{i}_load{j}" for j in range(len(loads))] for i in range(len(slews))]
+            check_moved(grid_runs, lambda run: waves[run][f"v({node(arc.output)})"], where)
 
     result = {"cell": cell, "corner": corner.name, "process": corner.process, "vdd": vdd, "temp": corner.temp, "ports": ports,
               "functions": {pin: function.text for pin, function in logic.outputs.items()},

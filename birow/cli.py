@@ -96,6 +96,15 @@ def cmd_verilog(args, argv):
     verilog.write(args.cell, ports, logic, library, args.liberty, index, out, _header(argv).lstrip("# "))
 
 
+def cmd_kit(args, argv):
+    from birow import kit
+
+    out = Path(args.out)
+    out.unlink(missing_ok=True)
+    rows = kit.compare(args.ours, args.kit, args.cell, args.kit_cell, args.slew, args.load)
+    kit.write(rows, out, "birow " + " ".join(argv), args.ours, args.kit, args.cell, args.kit_cell, args.slew, args.load)
+
+
 def parser():
     top = argparse.ArgumentParser(prog="birow", description="retarget pass-transistor cells between row templates")
     steps = top.add_subparsers(dest="step", required=True)
@@ -159,6 +168,16 @@ def parser():
     step.add_argument("--grid", required=True, help="the index grid, which states the specify index")
     step.add_argument("--out", required=True)
     step.set_defaults(action=cmd_verilog)
+
+    step = steps.add_parser("kit", help="one cell against its kit counterpart, at one point of both tables")
+    step.add_argument("--ours", required=True, help="our Liberty")
+    step.add_argument("--kit", required=True, help="the kit's Liberty at the same corner")
+    step.add_argument("--cell", required=True, help="full cell name, such as birow_r333__inv_1")
+    step.add_argument("--kit-cell", required=True, help="full kit cell name, such as sky130_fd_sc_hs__inv_1")
+    step.add_argument("--slew", type=float, required=True, help="input slew in ns, exactly as in both indices")
+    step.add_argument("--load", type=float, required=True, help="output load in pF, exactly as in both indices")
+    step.add_argument("--out", required=True, help="the Markdown report")
+    step.set_defaults(action=cmd_kit)
 
     step = steps.add_parser("site", help="the LEF of a template's site")
     step.add_argument("template")

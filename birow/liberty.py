@@ -56,8 +56,10 @@ def read(path):
     while at < len(text):
         match = TOKENS.match(text, at)
         if not match or match.end() == at:
-            if text[at:].strip():
-                raise BirowError(path, f"line {line}: cannot read {text[at:at + 20]!r}")
+            rest = text[at:]
+            if rest.strip():
+                start = at + len(rest) - len(rest.lstrip())
+                raise BirowError(path, f"line {1 + text.count(chr(10), 0, start)}: cannot read {text[start:start + 20]!r}")
             break
         line += text.count("\n", at, match.end())
         if match.group(0).strip():

@@ -1,0 +1,174 @@
+import json
+from pathlib import Path
+
+import pytest
+
+from birow import liberty
+from birow.errors import BirowError
+from birow.ngspice import load_corner
+
+ROOT = Path(__file__).resolve().parent.parent
+TT_LIB = ROOT / "lib/liberty/birow_r333__tt_025C_1v80.lib"
+INV = "birow_r333__inv_1"
+INV_LEF = ROOT / "lib/lef/birow_r333__inv_1.lef"
+CASE = ROOT / "tests/cases/char_inv_1.tt_025C_1v80.json"
+LIMITS = ROOT / "signoff/birow.limits.toml"
+
+
+@pytest.fixture(scope="module")
+def tt_library():
+    return liberty.read(TT_LIB)
+
+
+def test_read_cell(tt_library):
+    assert (tt_library.kind, tt_library.name) == ("library", "birow_r333__tt_025C_1v80")
+    cell = liberty.cell_group(tt_library, INV, TT_LIB)
+    assert cell.attributes["area"] == "4.7952"
+    assert [pin.name for pin in cell.all("pin")] == ["A", "Y"]
+    assert [pin.name for pin in cell.all("pg_pin")] == ["VGND", "VNB", "VPB", "VPWR"]
+    assert cell.one("pg_pin", "VPWR").attributes["pg_type"] == "primary_power"
+    assert cell.one("pin", "Y").attributes["function"] == "!A"
+    assert cell.one("pin", "A").attributes["direction"] == "input"
+
+
+def test_read_timing_table(tt_library):
+    rise = liberty.timing_table(tt_library, INV, "Y", "A", "cell_rise", TT_LIB)
+    assert rise.index_1 == [0.01, 0.03903, 0.08782, 0.19757, 0.44449, 1, 1.5]
+    assert rise.index_2 == [0.0005, 0.00894, 0.01854, 0.03845, 0.07973, 0.11482, 0.16535]
+    assert rise.values[0] == [0.0185597, 0.0668054, 0.120428, 0.230276, 0.457069, 0.650003, 0.927887]
+    assert rise.at(2, 2) == 0.149982
+    assert rise.at(6, 0) == 0.137081
+    assert rise.at(6, 6) == 1.52426
+    fall = liberty.timing_table(tt_library, INV, "Y", "A", "cell_fall", TT_LIB)
+    assert fall.at(2, 2) == 0.10169
+
+
+def test_timing_table_of_a_missing_arc(tt_library):
+    with pytest.raises(BirowError, match="0 timing groups related to B") as error:
+        liberty.timing_table(tt_library, INV, "Y", "B", "cell_rise", TT_LIB)
+    assert str(TT_LIB) in str(error.value)
+
+
+@pytest.mark.parametrize("text, words", [
+    ('library ("x") {\n  cell ("a") {\n    area : 1;\n  }\n', "line 4: group library is not closed"),
+    ('library ("x") {\n  cell ("a") {\n    area : ', "line 3: the file ends inside a group"),
+    ('library ("x") {\n  cell ("a", ', "line 2: an argument list is not closed"),
+    ('cell ("a") {\n  area : 1;\n}\n', "line 1: the top group is cell, not library"),
+    ('library ("x") {\n}\n}\n', "line 3: text after the library group"),
+    ("", "empty"),
+])
+def test_read_garbled(text, words, tmp_path):
+    path = tmp_path / "bad.lib"
+    path.write_text(text)
+    with pytest.raises(BirowError) as error:
+        liberty.read(path)
+    assert str(error.value) == f"{path}: {words}"
+
+
+def test_read_unreadable_token_line(tmp_path):
+    path = tmp_path / "bad.lib"
+    path.write_text('library ("x") {\n  "unterminated\n}\n')
+    with pytest.raises(BirowError, match="line 2: cannot read"):
+        liberty.read(path)
+
+
+def test_read_missing(tmp_path):
+    with pytest.raises(BirowError, match="cannot read"):
+        liberty.read(tmp_path / "gone.lib")
+
+
+def test_table_with_wrong_count(tmp_path):
+    path = tmp_path / "count.lib"
+    path.write_text('library ("x") {\n  cell ("a") {\n    pin ("Y") {\n      timing () {\n        related_pin : "A";\n'
+                    '        cell_rise ("t") {\n          index_1 ("1, 2");\n          index_2 ("1, 2");\n'
+                    '          values ("1, 2", "3");\n        }\n      }\n    }\n  }\n}\n')
+    library = liberty.read(path)
+    with pytest.raises(BirowError, match="3 values for a 2 by 2 index") as error:
+        liberty.timing_table(library, "a", "Y", "A", "cell_rise", path)
+    assert str(path) in str(error.value)
+
+
+def test_lef_size():
+    assert liberty.lef_size(INV_LEF, INV) == (1.44, 3.33)
+
+
+@pytest.mark.parametrize("text, words", [
+    ("VERSION 5.7 ;\nMACRO birow_r333__inv_2\n  SIZE 1.440 BY 3.330 ;\nEND birow_r333__inv_2\n", "no MACRO"),
+    ("VERSION 5.7 ;\nMACRO birow_r333__inv_1\n  CLASS CORE ;\nEND birow_r333__inv_1\n", "has no SIZE"),
+    ("VERSION 5.7 ;\nMACRO birow_r333__inv_1\n  SIZE wide BY 3.330 ;\nEND birow_r333__inv_1\n", "cannot read SIZE"),
+])
+def test_lef_size_bad(text, words, tmp_path):
+    path = tmp_path / "cell.lef"
+    path.write_text(text)
+    with pytest.raises(BirowError, match=words) as error:
+        liberty.lef_size(path, INV)
+    assert str(path) in str(error.value)
+
+
+def test_load_tables():
+    data = liberty.load_tables(CASE)
+    assert data["path"] == str(CASE)
+    assert data["cell"] == INV
+    assert data["arcs"][0]["cell_rise"] == [[0.0185597, 0.927887], [0.137081, 1.52426]]
+
+
+def changed(tmp_path, change):
+    data = json.loads(CASE.read_text())
+    change(data)
+    path = tmp_path / "case.json"
+    path.write_text(json.dumps(data))
+    return path
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda data: data.pop("leakage"), "missing field 'leakage'"),
+    (lambda data: data["arcs"][0].pop("fall_power"), "an arc lacks field 'fall_power'"),
+    (lambda data: data["arcs"][0]["cell_rise"][1].pop(), "field 'cell_rise' is not a 2 by 2 table"),
+    (lambda data: data["arcs"][0]["cell_fall"].pop(), "field 'cell_fall' is not a 2 by 2 table"),
+    (lambda data: data["arcs"][0]["rise_transition"][0].__setitem__(1, "fast"), "field 'rise_transition' is not"),
+    (lambda data: data["arcs"][0]["rise_power"][0].__setitem__(1, None), "field 'rise_power' is not"),
+])
+def test_load_tables_bad(change, words, tmp_path):
+    path = changed(tmp_path, change)
+    with pytest.raises(BirowError, match=words) as error:
+        liberty.load_tables(path)
+    assert str(path) in str(error.value)
+
+
+def test_load_tables_not_json(tmp_path):
+    path = ROOT / "tests/cases/char_garbled.json"
+    with pytest.raises(BirowError, match="not JSON") as error:
+        liberty.load_tables(path)
+    assert str(path) in str(error.value)
+
+
+def test_write_refuses_another_corner(tmp_path):
+    out = tmp_path / "out.lib"
+    with pytest.raises(BirowError, match="characterised at tt_025C_1v80, not at ss_100C_1v60") as error:
+        liberty.write(load_corner(LIMITS, "ss_100C_1v60"), [liberty.load_tables(CASE)], {INV: INV_LEF}, out, "test", "birow_r333")
+    assert str(CASE) in str(error.value)
+    assert not out.exists()
+
+
+def test_write_without_lef(tmp_path):
+    out = tmp_path / "out.lib"
+    with pytest.raises(BirowError, match=f"no LEF given for {INV}"):
+        liberty.write(load_corner(LIMITS, "tt_025C_1v80"), [liberty.load_tables(CASE)], {}, out, "test", "birow_r333")
+    assert not out.exists()
+
+
+def test_write_reads_back(tmp_path):
+    out = tmp_path / "out.lib"
+    data = liberty.load_tables(CASE)
+    liberty.write(load_corner(LIMITS, "tt_025C_1v80"), [data], {INV: INV_LEF}, out, "test", "birow_r333")
+    library = liberty.read(out)
+    assert library.name == "birow_r333__tt_025C_1v80"
+    cell = liberty.cell_group(library, INV, out)
+    assert float(cell.attributes["area"]) == pytest.approx(1.44 * 3.33)
+    assert cell.one("pin", "Y").attributes["function"] == "!A"
+    for kind in liberty.TABLES:
+        found = liberty.timing_table(library, INV, "Y", "A", kind, out)
+        assert found.index_1 == data["slews_ns"]
+        assert found.index_2 == data["loads_pf"]
+        assert found.values == data["arcs"][0][kind]
+    assert not list(tmp_path.glob("*.partial"))

@@ -1,0 +1,86 @@
+import re
+from pathlib import Path
+
+import pytest
+
+from birow import liberty, verilog
+from birow.characterise import load_grid, load_logic, subckt_ports
+from birow.errors import BirowError
+
+ROOT = Path(__file__).resolve().parent.parent
+TT_LIB = ROOT / "lib/liberty/birow_r333__tt_025C_1v80.lib"
+INV = "birow_r333__inv_1"
+TAP = "birow_r333__tap_1"
+SPECIFY = re.compile(r"^\s*\((\w+) => (\w+)\) = \((\d+\.\d{3}), (\d+\.\d{3})\);$", re.M)
+
+
+@pytest.fixture(scope="module")
+def tt_library():
+    return liberty.read(TT_LIB)
+
+
+def body(path):
+    """The text after the header line, which names the command that wrote it."""
+    return Path(path).read_text().split("\n", 1)[1]
+
+
+def test_committed_delays_are_the_tt_tables_at_the_specify_index(tt_library):
+    index = load_grid(ROOT / "templates/grid.toml").specify
+    delays = SPECIFY.findall((ROOT / f"lib/verilog/{INV}.v").read_text())
+    assert [(source, output) for source, output, _, _ in delays] == [("A", "Y")]
+    for source, output, rise, fall in delays:
+        table_rise = liberty.timing_table(tt_library, INV, output, source, "cell_rise", TT_LIB).at(*index)
+        table_fall = liberty.timing_table(tt_library, INV, output, source, "cell_fall", TT_LIB).at(*index)
+        assert abs(table_rise - table_fall) > 0.002       # a swap of rise and fall would show
+        assert float(rise) == pytest.approx(table_rise, abs=0.0005)
+        assert float(fall) == pytest.approx(table_fall, abs=0.0005)
+
+
+def test_write_inv_matches_committed(tt_library, tmp_path):
+    out = tmp_path / "inv.v"
+    verilog.write(INV, subckt_ports(ROOT / f"lib/spice/{INV}.spice", INV), load_logic(ROOT / "cells/inv_1/logic.toml"),
+                  tt_library, TT_LIB, load_grid(ROOT / "templates/grid.toml").specify, out, "test")
+    assert body(out) == body(ROOT / f"lib/verilog/{INV}.v")
+
+
+@pytest.mark.parametrize("index", [(7, 2), (2, 7), (-1, 2)])
+def test_write_index_outside_tables(index, tt_library, tmp_path):
+    out = tmp_path / "inv.v"
+    with pytest.raises(BirowError, match="outside the tables") as error:
+        verilog.write(INV, ["A", "VGND", "VNB", "VPB", "VPWR", "Y"], load_logic(ROOT / "cells/inv_1/logic.toml"),
+                      tt_library, TT_LIB, index, out, "test")
+    assert str(TT_LIB) in str(error.value)
+    assert not out.exists()
+
+
+def test_write_last_index(tt_library, tmp_path):
+    out = tmp_path / "inv.v"
+    verilog.write(INV, ["A", "VGND", "VNB", "VPB", "VPWR", "Y"], load_logic(ROOT / "cells/inv_1/logic.toml"),
+                  tt_library, TT_LIB, (6, 6), out, "test")
+    assert SPECIFY.findall(out.read_text()) == [("A", "Y", "1.524", "1.111")]
+
+
+def test_write_tap(tmp_path):
+    out = tmp_path / "tap.v"
+    verilog.write(TAP, subckt_ports(ROOT / f"lib/spice/{TAP}.spice", TAP), None, None, None, None, out, "test")
+    text = out.read_text()
+    inside = False
+    for line in text.splitlines():
+        if line.startswith("`ifdef USE_POWER_PINS"):
+            inside = True
+        elif line.startswith("`endif"):
+            inside = False
+        elif "VGND" in line or "VPWR" in line:
+            assert inside, line
+    assert "`ifdef USE_POWER_PINS\n    VGND, VPWR\n`endif\n);" in text
+    for word in ("input", "output", "assign", "specify"):
+        assert word not in text
+    assert body(out) == body(ROOT / f"lib/verilog/{TAP}.v")
+
+
+def test_write_refuses_a_stranger_port(tmp_path):
+    out = tmp_path / "tap.v"
+    with pytest.raises(BirowError, match="port A of birow_r333__tap_1") as error:
+        verilog.write(TAP, ["A", "VGND", "VPWR"], None, None, None, None, out, "test")
+    assert str(out) in str(error.value)
+    assert not out.exists()

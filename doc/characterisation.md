@@ -36,12 +36,12 @@ The tables are 7 slews by 7 loads, with loads scaled by the cell's `drive` (in `
 
 | index | values |
 |---|---|
-| slew (ns) | 0.01, 0.039, 0.0878, 0.1976, 0.4445, 1.0, 1.5 |
-| load (pF, drive 1) | 0.0005, 0.00894, 0.01854, 0.03845, 0.07973, 0.12, 0.16535 |
+| slew (ns) | 0.01, 0.03903, 0.08782, 0.19757, 0.44449, 1.0, 1.5 |
+| load (pF, drive 1) | 0.0005, 0.00894, 0.01854, 0.03845, 0.07973, 0.11482, 0.16535 |
 
-Seven by seven keeps one arc at 49 transients, so even a cell with several arcs and side states stays under 300 runs a corner, about one minute of one core. The points are taken from the index of the kit's `sky130_fd_sc_hs__inv_1`, whose slews run from 0.01 to 1.5 ns and whose `max_capacitance` is 0.164 pF, so that a comparison with the kit can read both tables at a shared point. They are spaced roughly evenly on a log scale, which keeps the sharp bend of delay at low slew and low load between close points. The last load is the output's `max_capacitance` and the last slew each input's `max_transition`.
+Seven by seven keeps one arc at 49 transients, so even a cell with several arcs and side states stays under 300 runs a corner, about one minute of one core. Every slew and every load but the first (0.5 fF, where the kit has 0) is a point of the index of the kit's `sky130_fd_sc_hs__inv_1`, whose slews run from 0.01 to 1.5 ns and whose `max_capacitance` is 0.164 pF, so that a comparison with the kit reads both tables at a shared point. They are spaced roughly evenly on a log scale, which keeps the sharp bend of delay at low slew and low load between close points. The last load is the output's `max_capacitance` and the last slew each input's `max_transition`.
 
-The Verilog `specify` delays are the typical corner's `cell_rise` and `cell_fall` at slew index 2 and load index 2 (0.0878 ns and 0.01854 pF for a drive of 1), rounded to the 1 ps precision of the `timescale`.
+The Verilog `specify` delays are the typical corner's `cell_rise` and `cell_fall` at slew index 2 and load index 2 (0.08782 ns and 0.01854 pF for a drive of 1), rounded to the 1 ps precision of the `timescale`.
 
 ## Cost
 

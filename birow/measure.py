@@ -11,7 +11,9 @@ def crossing(times, values, level, rising, after):
         low, high = values[k - 1], values[k]
         if rising and low < level <= high or not rising and low > level >= high:
             share = (level - low) / (high - low)
-            return max(after, times[k - 1] + share * (times[k] - times[k - 1]))
+            found = times[k - 1] + share * (times[k] - times[k - 1])
+            if found >= after:
+                return found
     return None
 
 

@@ -99,3 +99,9 @@ def test_slowest():
     assert measure.slowest({"a": 1.0}) == "a"
     with pytest.raises(ValueError):
         measure.slowest({})
+
+
+def test_crossing_before_after_in_the_same_step():
+    # the step from 1 to 2 crosses 0.5 at 1.5, before after = 1.8, so the next rise is the answer
+    times, values = [0, 1, 2, 3, 4], [0, 0, 1, 0, 1]
+    assert measure.crossing(times, values, 0.5, True, 1.8) == pytest.approx(3.5)

@@ -15,6 +15,10 @@ from birow.template import load_toml
 SLEW_LOW, SLEW_HIGH = 0.2, 0.8
 FIRST_EDGE = 0.2e-9        # s: the first input edge's 50% point, after its ramp has started
 
+# A window ends this long before the next ramp starts. wrdata prints time to 9 digits, so a window that ends
+# exactly at the ramp can read its standing current from the next edge's first sample.
+GUARD = 0.1e-9
+
 
 @dataclass(frozen=True)
 class Logic:
@@ -101,6 +105,12 @@ def subckt_ports(path, cell):
 
 def node(port):
     return port.lower()
+
+
+def edge_windows(slew, first, second, stop):
+    """(input level after the edge, window start, window end) of the input's rise at first and fall at second."""
+    half = ramp(slew) / 2
+    return ((1, first - half, second - half - GUARD), (0, second - half, stop - GUARD))
 
 
 def ramp(slew):
@@ -262,8 +272,7 @@ def characterise(netlist, cell, logic, grid, corner, folder):
                 for s, side in enumerate(arc.sides):
                     run = f"arc{a}_side{s}_slew{i}_load{j}"
                     wave = waves[run]
-                    half = ramp(slew) / 2
-                    for at_input, start, end in ((1, first - half, second - half), (0, second - half, stop)):
+                    for at_input, start, end in edge_windows(slew, first, second, stop):
                         rising_out = logic.outputs[arc.output].value(levels(arc, side, at_input)) == 1
                         delay, transition = measure.edge(wave, f"v({node(arc.input)})", f"v({node(arc.output)})", vdd, start, end,
                                                          at_input == 1, rising_out, session.folder / f"{run}.txt")

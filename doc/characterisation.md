@@ -15,7 +15,7 @@ The corners are read by name from the locked specification (`signoff/birow.limit
 
 The cell sits between ideal sources. VPWR and VPB are separate sources at the corner's supply, VGND and VNB separate sources at 0 V. Each input is driven by a straight ramp whose 20% to 80% time is the table's slew, so the whole ramp lasts slew / 0.6. Each output carries an ideal capacitor, the table's load.
 
-For each arc the input rises and later falls back, with every other input held at one side state, so one transient gives both output edges. After each ramp the run waits 20 ns (`settle_ns` in `templates/grid.toml`), and the output must then be within 2% of its rail or the command fails. Where an input has several side states that let it turn the output over, every side state is run at every grid point and each table entry comes from the slowest one there.
+For each arc the input rises and later falls back, with every other input held at one side state, so one transient gives both output edges. After each ramp the run waits 20 ns (`settle_ns` in `templates/grid.toml`). Each edge's window runs from the start of its ramp to 0.1 ns before the next ramp, and the output must be within 2% of its rail at the window's end or the command fails. The gap matters: `wrdata` prints time to 9 digits, and a window that ended exactly at the next ramp read its standing current from that ramp's first sample, which put up to 31% of error into `fall_power` at some slews. Where an input has several side states that let it turn the output over, every side state is run at every grid point and each table entry comes from the slowest one there.
 
 | figure | definition |
 |---|---|
@@ -53,6 +53,22 @@ Measured with `/usr/bin/time` on `birow characterise` for `inv_1`, one ngspice s
 | `ss_100C_1v60` | 10.0 s | 10.0 s |
 
 About 8 s of each is the model load.
+
+## Cross-check
+
+`tests/test_crosscheck.py` runs a hand-written ngspice deck (`tests/cases/inv_1_crosscheck.spice`) on the extracted `inv_1` at `tt_025C_1v80` and slew and load index 2. It measures with ngspice's own `meas` and `op` and shares no code with the characteriser. Its figures against the committed Liberty, from the run of the test at the commit that brought it:
+
+| figure | Liberty | deck | difference | bound |
+|---|---|---|---|---|
+| `cell_fall` | 0.10169 ns | 0.10159 ns | -0.10% | 3% |
+| `cell_rise` | 0.14998 ns | 0.14948 ns | -0.34% | 3% |
+| `rise_transition` | 0.16333 ns | 0.16249 ns | -0.51% | 3% |
+| `rise_capacitance` of A | 2.558 fF | 2.560 fF | +0.08% | 5% |
+| `rise_power` + `fall_power` | 6.183 fJ | 6.258 fJ | +1.21% | 5% |
+| leakage, A high | 0.5044 nW | 0.5044 nW | 0.00% | 5% |
+| leakage, A low | 0.2081 pW | 0.2081 pW | 0.00% | 5% |
+
+Each bound rejects a factor of 2 and a swap of rise and fall, since `cell_rise` is 1.48 times `cell_fall` here and the two leakage states differ 2400 times.
 
 ## Cells without logic
 

@@ -7,7 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from birow import measure
-from birow.errors import BirowError
+from birow.errors import BirowError, read_text
 from birow.function import parse, states
 from birow.ngspice import Session
 from birow.template import load_toml
@@ -92,11 +92,7 @@ def load_grid(path):
 
 def subckt_ports(path, cell):
     path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise BirowError(path, f"cannot read ({error.strerror})") from None
-    for line in lines:
+    for line in read_text(path).splitlines():
         words = line.split()
         if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
             return words[2:]

@@ -7,9 +7,9 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from birow.errors import BirowError
+from birow.errors import BirowError, read_text
 from birow.function import parse
-from birow.ngspice import GROUND_PORTS, POWER_PORTS, Corner
+from birow.ngspice import GROUND_PORTS, POWER_PORTS
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 ENERGIES = ("rise_power", "fall_power")
@@ -42,12 +42,7 @@ TOKENS = re.compile(r'\s*(?:("(?:[^"\\]|\\.)*")|([{}();:,])|([^\s{}();:,"]+))', 
 def read(path):
     """The library group of a Liberty file."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise BirowError(path, f"cannot read ({error.strerror})") from None
-    except UnicodeDecodeError as error:
-        raise BirowError(path, f"not text: byte {error.start} is not UTF-8") from None
+    text = read_text(path)
     text = re.sub(r"/\*.*?\*/", lambda match: "\n" * match.group(0).count("\n"), text, flags=re.S)
     text = text.replace("\\\n", " \n")
     tokens = []
@@ -184,10 +179,7 @@ def timing_table(library, cell, output, related, kind, path):
 def lef_size(path, cell):
     """(width, height) in um of the MACRO in a LEF file."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise BirowError(path, f"cannot read ({error.strerror})") from None
+    text = read_text(path)
     macro = re.search(rf"(?s)^\s*MACRO\s+{re.escape(cell)}\s*$(.*?)^\s*END\s+{re.escape(cell)}\s*$", text, re.M)
     if not macro:
         raise BirowError(path, f"no MACRO {cell}")
@@ -202,10 +194,9 @@ def lef_size(path, cell):
 
 def load_tables(path):
     path = Path(path)
+    text = read_text(path)
     try:
-        data = json.loads(path.read_text())
-    except OSError as error:
-        raise BirowError(path, f"cannot read ({error.strerror})") from None
+        data = json.loads(text)
     except json.JSONDecodeError as error:
         raise BirowError(path, f"line {error.lineno}: not JSON ({error.msg})") from None
     for key in ("cell", "corner", "vdd", "temp", "ports", "functions", "slews_ns", "loads_pf", "arcs", "pins", "leakage"):

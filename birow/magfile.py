@@ -3,7 +3,7 @@
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from birow.errors import BirowError
+from birow.errors import BirowError, read_text
 
 UNIT_UM = 0.005
 
@@ -134,12 +134,7 @@ def _int(path, number, word):
 
 def read(path):
     path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise BirowError(path, f"cannot read ({error.strerror})") from None
-    except UnicodeDecodeError as error:
-        raise BirowError(path, f"not text: byte {error.start} is not UTF-8") from None
+    text = read_text(path)
     return parse(text, path)
 
 

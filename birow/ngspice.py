@@ -8,7 +8,7 @@ import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from birow.errors import BirowError
+from birow.errors import BirowError, read_text
 from birow.template import load_toml
 
 MODELS = "libs.tech/combined/sky130.lib.spice"
@@ -94,10 +94,7 @@ class Waves:
 def read_columns(path, probes, scale):
     """Columns of a wrdata file with vector names; every line must hold one number a column."""
     path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise BirowError(path, f"cannot read ({error.strerror})") from None
+    lines = read_text(path).splitlines()
     if not lines:
         raise BirowError(path, "empty")
     names = lines[0].split()

@@ -2,19 +2,14 @@
 
 from pathlib import Path
 
-from birow.errors import BirowError
+from birow.errors import BirowError, read_text
 from birow.sticks import function_name
 
 
 def read_subckt(path):
     """(name, ports, body lines) of the one subcircuit in a hand-written schematic."""
     path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise BirowError(path, f"cannot read ({error.strerror})") from None
-    except UnicodeDecodeError as error:
-        raise BirowError(path, f"not text: byte {error.start} is not UTF-8") from None
+    lines = read_text(path).splitlines()
     heads = [i for i, line in enumerate(lines) if line.lower().startswith(".subckt")]
     ends = [i for i, line in enumerate(lines) if line.lower().startswith(".ends")]
     if len(heads) != 1 or len(ends) != 1 or ends[0] < heads[0]:

@@ -1,6 +1,7 @@
 """birow on the command line: one step of the flow per subcommand."""
 
 import argparse
+import os
 import sys
 from pathlib import Path
 
@@ -62,47 +63,39 @@ def cmd_characterise(args, argv):
     from birow.characterise import characterise, load_grid, load_logic, write_json
     from birow.ngspice import load_corner
 
-    out = Path(args.out)
-    out.unlink(missing_ok=True)
     corner = load_corner(args.corners, args.corner)
     result = characterise(args.netlist, args.cell, load_logic(args.logic), load_grid(args.grid), corner, args.run)
-    write_json(result, out, "birow " + " ".join(argv))
+    write_json(result, args.out, "birow " + " ".join(argv))
 
 
 def cmd_liberty(args, argv):
     from birow import liberty
     from birow.ngspice import load_corner
 
-    out = Path(args.out)
-    out.unlink(missing_ok=True)
     corner = load_corner(args.corners, args.corner)
     tables = [liberty.load_tables(path) for path in args.tables]
     lefs = {Path(path).stem: path for path in args.lef}
-    liberty.write(corner, tables, lefs, out, _header(argv).lstrip("# "), args.library)
+    liberty.write(corner, tables, lefs, args.out, _header(argv).lstrip("# "), args.library)
 
 
 def cmd_verilog(args, argv):
     from birow import liberty, verilog
     from birow.characterise import load_grid, load_logic, subckt_ports
 
-    out = Path(args.out)
-    out.unlink(missing_ok=True)
     ports = subckt_ports(args.schematic, args.cell)
     logic = load_logic(args.logic) if args.logic else None
     if logic and not args.liberty:
         raise BirowError(args.logic, "a cell with logic needs --liberty for its specify delays")
     library = liberty.read(args.liberty) if logic else None
     index = load_grid(args.grid).specify if logic else None
-    verilog.write(args.cell, ports, logic, library, args.liberty, index, out, _header(argv).lstrip("# "))
+    verilog.write(args.cell, ports, logic, library, args.liberty, index, args.out, _header(argv).lstrip("# "))
 
 
 def cmd_kit(args, argv):
     from birow import kit
 
-    out = Path(args.out)
-    out.unlink(missing_ok=True)
     rows = kit.compare(args.ours, args.kit, args.cell, args.kit_cell, args.slew, args.load)
-    kit.write(rows, out, "birow " + " ".join(argv), args.ours, args.kit, args.cell, args.kit_cell, args.slew, args.load)
+    kit.write(rows, args.out, "birow " + " ".join(argv), args.ours, args.kit, args.cell, args.kit_cell, args.slew, args.load)
 
 
 def parser():
@@ -115,7 +108,7 @@ def parser():
     step.add_argument("--rules", required=True)
     step.add_argument("--library", default="birow_r272")
     step.add_argument("--out", required=True)
-    step.set_defaults(action=cmd_generate)
+    step.set_defaults(action=cmd_generate, outputs=("out",))
 
     step = steps.add_parser("retarget", help="read a .mag, place its sticks on another template")
     step.add_argument("mag")
@@ -124,21 +117,21 @@ def parser():
     step.add_argument("--rules", required=True)
     step.add_argument("--library", default="birow_r333")
     step.add_argument("--out", required=True)
-    step.set_defaults(action=cmd_retarget)
+    step.set_defaults(action=cmd_retarget, outputs=("out",))
 
     step = steps.add_parser("abstract", help="LEF and GDS of a .mag, written by Magic")
     step.add_argument("mag")
     step.add_argument("--lef", required=True)
     step.add_argument("--gds", required=True)
     step.add_argument("--run", required=True, help="the worker's own run folder")
-    step.set_defaults(action=cmd_abstract)
+    step.set_defaults(action=cmd_abstract, outputs=("lef", "gds"))
 
     step = steps.add_parser("schematic", help="the target schematic of a cell")
     step.add_argument("source", help="hand-written schematic")
     step.add_argument("--cell", required=True, help="full cell name, such as birow_r333__inv_1")
     step.add_argument("--tuning", default=None)
     step.add_argument("--out", required=True)
-    step.set_defaults(action=cmd_schematic)
+    step.set_defaults(action=cmd_schematic, outputs=("out",))
 
     step = steps.add_parser("characterise", help="tables of one cell at one corner, from one ngspice session")
     step.add_argument("netlist", help="the netlist that signoff extract wrote")
@@ -149,7 +142,7 @@ def parser():
     step.add_argument("--corner", required=True)
     step.add_argument("--run", required=True, help="the worker's own run folder")
     step.add_argument("--out", required=True, help="tables as JSON")
-    step.set_defaults(action=cmd_characterise)
+    step.set_defaults(action=cmd_characterise, outputs=("out",))
 
     step = steps.add_parser("liberty", help="one Liberty file of every characterised cell at one corner")
     step.add_argument("tables", nargs="+", help="characterised tables (JSON), one a cell")
@@ -158,7 +151,7 @@ def parser():
     step.add_argument("--corner", required=True)
     step.add_argument("--library", default="birow_r333")
     step.add_argument("--out", required=True)
-    step.set_defaults(action=cmd_liberty)
+    step.set_defaults(action=cmd_liberty, outputs=("out",))
 
     step = steps.add_parser("verilog", help="the Verilog model of one cell")
     step.add_argument("--cell", required=True, help="full cell name")
@@ -167,7 +160,7 @@ def parser():
     step.add_argument("--liberty", help="the Liberty whose tables give the specify delays")
     step.add_argument("--grid", required=True, help="the index grid, which states the specify index")
     step.add_argument("--out", required=True)
-    step.set_defaults(action=cmd_verilog)
+    step.set_defaults(action=cmd_verilog, outputs=("out",))
 
     step = steps.add_parser("kit", help="one cell against its kit counterpart, at one point of both tables")
     step.add_argument("--ours", required=True, help="our Liberty")
@@ -177,24 +170,77 @@ def parser():
     step.add_argument("--slew", type=float, required=True, help="input slew in ns, exactly as in both indices")
     step.add_argument("--load", type=float, required=True, help="output load in pF, exactly as in both indices")
     step.add_argument("--out", required=True, help="the Markdown report")
-    step.set_defaults(action=cmd_kit)
+    step.set_defaults(action=cmd_kit, outputs=("out",))
 
     step = steps.add_parser("site", help="the LEF of a template's site")
     step.add_argument("template")
     step.add_argument("--out", required=True)
-    step.set_defaults(action=cmd_site)
+    step.set_defaults(action=cmd_site, outputs=("out",))
     return top
+
+
+def outputs(args):
+    """(final, scratch) paths of the step's outputs. An output that is also an input is refused,
+    because the output is removed before the input is read."""
+    pairs = []
+    for name in args.outputs:
+        final = Path(getattr(args, name))
+        pairs.append((final, final.with_name(final.name + ".partial")))
+    finals = {final.resolve() for final, _ in pairs}
+    for key, value in vars(args).items():
+        if key in (*args.outputs, "step", "run"):
+            continue
+        for word in value if isinstance(value, list) else [value]:
+            if isinstance(word, str) and Path(word).resolve() in finals:
+                raise BirowError(word, f"is both an input and an output of birow {args.step}")
+    return pairs
+
+
+def remove(path):
+    if path.is_file() or path.is_symlink():
+        path.unlink()
 
 
 def main(argv=None):
     argv = list(sys.argv[1:] if argv is None else argv)
     args = parser().parse_args(argv)
+
+    # Every output is removed before the work starts and written under a scratch name, which is
+    # renamed into place only once the whole step has passed, so a failed run leaves no output.
+    pairs = []
     try:
+        pairs = outputs(args)
+        clean(pairs)
+        for name, (_, scratch) in zip(args.outputs, pairs):
+            setattr(args, name, str(scratch))
         args.action(args, argv)
-    except BirowError as error:
-        print(f"birow: {error}", file=sys.stderr)
+        for final, scratch in pairs:
+            os.replace(scratch, final)
+    except (BirowError, OSError) as error:
+        clean(pairs)
+        print(f"birow: {message(error, pairs)}", file=sys.stderr)
         return 1
+    except BaseException:
+        clean(pairs)
+        raise
     return 0
+
+
+def clean(pairs):
+    for final, scratch in pairs:
+        remove(final)
+        remove(scratch)
+
+
+def message(error, pairs):
+    """The error's one line, naming an output rather than its scratch file."""
+    finals = {str(scratch): str(final) for final, scratch in pairs}
+    if isinstance(error, BirowError):
+        return f"{finals.get(error.path, error.path)}: {error.message}"
+    if error.filename is None:
+        return str(error)
+    path = str(error.filename)
+    return f"{finals.get(path, path)}: {error.strerror}"
 
 
 if __name__ == "__main__":

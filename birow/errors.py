@@ -6,6 +6,7 @@ class BirowError(Exception):
 
     def __init__(self, path, message):
         self.path = str(path)
+        self.message = message
         super().__init__(f"{self.path}: {message}")
 
 

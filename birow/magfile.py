@@ -21,6 +21,112 @@ rmetal4 obsm4 via4 m4fill mimcap2 mimcap2contact metal5 rm5 obsm5 m5fill mrdlcon
 glass fillblock comment obscomment
 """.split())
 
+# other names that Magic reads for a primary type, from the types and aliases sections of sky130A.tech
+ALIASES = {alias: names[0] for names in (line.split() for line in """
+dnwell dnw
+isosubstrate isosub
+photodiode photo
+nwell nw allwellplane
+pwell pw psub
+rpw rpwell
+pbase npn
+nbase pnp
+nmos ntransistor nfet
+scnmos scntransistor scnfet
+npd npdfet sramnfet
+npass npassfet srampassfet
+pmos ptransistor pfet
+scpmos scptransistor scpfet
+scpmoshvt scpfethvt
+ppu ppufet srampfet
+nnmos nntransistor nnfet
+mvnmos mvntransistor mvnfet
+mvpmos mvptransistor mvpfet
+mvnnmos mvnntransistor mvnnfet
+mvnmosesd mvntransistoresd mvnfetesd
+mvpmosesd mvptransistoresd mvpfetesd
+varactor varact var
+mvvaractor mvvaract mvvar
+pmoslvt pfetlvt
+pmosmvt pfetmvt
+pmoshvt pfethvt
+nmoslvt nfetlvt
+varactorhvt varacthvt varhvt
+nsonos sonos
+sramnvar corenvar corenvaractor
+srampvar corepvar corepvaractor
+ndiff ndiffusion ndif
+pdiff pdiffusion pdif
+mvndiff mvndiffusion mvndif
+mvpdiff mvpdiffusion mvpdif
+ndiffc ndcontact ndc
+pdiffc pdcontact pdc
+mvndiffc mvndcontact mvndc
+mvpdiffc mvpdcontact mvpdc
+psubdiff psubstratepdiff ppdiff ppd psd ptap
+nsubdiff nsubstratendiff nndiff nnd nsd ntap
+mvpsubdiff mvpsubstratepdiff mvppdiff mvppd mvpsd mvptap
+mvnsubdiff mvnsubstratendiff mvnndiff mvnnd mvnsd mvntap
+psubdiffcont psubstratepcontact psc ptapc
+nsubdiffcont nsubstratencontact nsc ntapc
+mvpsubdiffcont mvpsubstratepcontact mvpsc mvptapc
+mvnsubdiffcont mvnsubstratencontact mvnsc mvntapc
+extdrain ed
+poly p polysilicon
+polycont pc pcontact polycut polyc
+xpolycontact xpolyc xpc
+npolyres npres mrp1
+ppolyres ppres xhrpoly
+xpolyres xpres xres uhrpoly
+ndiffres rnd rdn rndiff
+pdiffres rpd rdp rpdiff
+mvndiffres mvrnd mvrdn mvrndiff
+mvpdiffres mvrpd mvrdp mvrpdiff
+pdiode pdi
+ndiode ndi
+nndiode nndi
+pdiodec pdic
+ndiodec ndic
+nndiodec nndic
+mvpdiode mvpdi
+mvndiode mvndi
+mvpdiodec mvpdic
+mvndiodec mvndic
+pdiodelvt pdilvt
+pdiodehvt pdihvt
+ndiodelvt ndilvt
+pdiodelvtc pdilvtc
+pdiodehvtc pdihvtc
+ndiodelvtc ndilvtc
+locali li1 li
+corelocali coreli1 coreli
+rlocali rli1 rli
+viali vial mcon m1c v0
+obsli1 obsli
+obsli1c obsmcon
+metal1 m1 met1
+rmetal1 rm1 rmet1
+via1 m2contact m2cut m2c via v v1
+metal2 m2 met2
+rmetal2 rm2 rmet2
+via2 m3contact m3cut m3c v2
+metal3 m3 met3
+rmetal3 rm3 rmet3
+via3 v3
+mimcap mim capm
+mimcapcontact mimcapc mimcc capmc
+metal4 m4 met4
+rmetal4 rm4 rmet4
+via4 v4
+mimcap2 mim2 capm2
+mimcap2contact mimcap2c mim2cc capm2c
+metal5 m5 met5
+rm5 rmetal5 rmet5
+mrdlcontact mrdlc pi1
+metalrdl mrdl metrdl rdl
+fillblock blocktypes
+""".strip().splitlines()) for alias in names[1:]}
+
 # sections that Magic writes besides layers; the bounding box and DRC error tiles are dropped on reading
 SPECIAL = frozenset({"labels", "properties", "end", "checkpaint", "error_p", "error_s", "error_ps"})
 IGNORED = frozenset({"checkpaint", "error_p", "error_s", "error_ps"})
@@ -175,7 +281,7 @@ def parse(text, path="<text>"):
         elif head == "<<":
             if len(words) != 3 or words[2] != ">>":
                 raise BirowError(path, f"line {number}: bad section line '{line.strip()}'")
-            section = words[1]
+            section = ALIASES.get(words[1], words[1])
             if section not in LAYERS and section not in SPECIAL:
                 raise BirowError(path, f"line {number}: unknown layer '{section}'")
             if section == "end":
@@ -202,6 +308,8 @@ def parse(text, path="<text>"):
             if len(words) < 2:
                 raise BirowError(path, f"line {number}: property without a key")
             mag.properties.append((words[1], " ".join(words[2:])))
+            if words[1] == "FIXED_BBOX":
+                _bbox(path, number, words[2:])
         else:
             raise BirowError(path, f"line {number}: cannot read '{line.strip()}'")
 
@@ -212,9 +320,17 @@ def parse(text, path="<text>"):
     return mag
 
 
+def _bbox(path, number, words):
+    if len(words) != 4:
+        raise BirowError(path, f"line {number}: FIXED_BBOX needs four coordinates")
+    x0, y0, x1, y1 = (_int(path, number, w) for w in words)
+    if x0 >= x1 or y0 >= y1:
+        raise BirowError(path, f"line {number}: empty FIXED_BBOX")
+
+
 def _parse_label(path, number, words):
     kind = words[0]
-    layer = words[1]
+    layer = ALIASES.get(words[1], words[1])
     if layer not in LAYERS and layer != "space":
         raise BirowError(path, f"line {number}: label on unknown layer '{layer}'")
     rest = words[2:]
@@ -226,6 +342,11 @@ def _parse_label(path, number, words):
         raise BirowError(path, f"line {number}: short {kind}")
     coords = [_int(path, number, w) for w in rest[:4]]
     style = tuple(rest[4:4 + style_count])
+
+    # Magic skips a label whose position, size, rotation or offset is not a number, and its port with it
+    for index, word in enumerate(style):
+        if index != 1:
+            _int(path, number, word)
     text = " ".join(rest[4 + style_count:])
     return Label(layer, Rect(*coords), text, kind, sticky, style)
 

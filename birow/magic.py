@@ -1,10 +1,12 @@
 """Magic in batch mode: LEF and GDS of one cell, in the worker's own run folder."""
 
 import os
+import re
 import shutil
 import subprocess
 from pathlib import Path
 
+from birow import magfile
 from birow.errors import BirowError
 from birow.magfile import UNIT_UM
 
@@ -15,6 +17,13 @@ lef write {lef}
 gds write {gds}
 quit -noprompt
 """
+
+# What Magic 8.3.629 prints on stderr for a good cell. Our cells are written with timestamp 0, and
+# doc/rows.md tells why the mask-hint message is spurious. Any other line on stderr fails the run.
+NOTICES = (
+    re.compile(r"Mask-hint property number of values is not divisible by four\.\s+Truncated\."),
+    re.compile(r'"[^"]+" has a zero timestamp; it should be written out to establish a correct timestamp\.'),
+)
 
 
 def rcfile():
@@ -28,28 +37,61 @@ def rcfile():
 
 
 def abstract(mag, lef, gds, run, header):
-    mag = Path(mag).resolve()
-    lef = Path(lef).resolve()
-    gds = Path(gds).resolve()
-    run = Path(run)
+    source = magfile.read(mag).property("GDS_FILE")
+    if source is not None:
+        raise BirowError(mag, f"property GDS_FILE: Magic would copy the GDS from {source} instead of writing "
+                              "this layout")
     if shutil.which("magic") is None:
         raise BirowError("magic", "not on PATH")
-    if not mag.is_file():
-        raise BirowError(mag, "missing")
-    cell = mag.stem
-    run.mkdir(parents=True, exist_ok=True)
-    raw = run / f"{cell}.lef"
-    script = run / "abstract.tcl"
-    script.write_text(SCRIPT.format(folder=mag.parent, cell=cell, lef=raw.resolve(), gds=gds))
-    gds.parent.mkdir(parents=True, exist_ok=True)
-    lef.parent.mkdir(parents=True, exist_ok=True)
+    rc = rcfile()
+    folder = Path(mag).resolve().parent
+    lef = Path(lef)
+    gds = Path(gds)
+    run = Path(run)
 
-    result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile()), str(script.resolve())],
+    # Magic writes both views into the run folder, and they are copied out only once its log is clean
+    name = Path(mag).stem
+    run.mkdir(parents=True, exist_ok=True)
+    raw_lef = (run / f"{name}.lef").resolve()
+    raw_gds = (run / f"{name}.gds").resolve()
+    log = run / "magic.log"
+    for path in (raw_lef, raw_gds, log):
+        path.unlink(missing_ok=True)
+    script = run / "abstract.tcl"
+    script.write_text(SCRIPT.format(folder=folder, cell=name, lef=raw_lef, gds=raw_gds))
+
+    result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(script.resolve())],
                             cwd=run, capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    (run / "magic.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or not raw.is_file() or not gds.is_file():
-        raise BirowError(mag, f"Magic wrote no LEF or GDS; see {run / 'magic.log'}")
-    lef.write_text(header + "\n" + raw.read_text())
+    log.write_text(result.stdout + result.stderr)
+    found = complaints(result.stderr)
+    if found:
+        raise BirowError(mag, f"Magic: {found[0]} (see {log})")
+    if result.returncode != 0 or not raw_lef.is_file() or not raw_gds.is_file():
+        raise BirowError(mag, f"Magic wrote no LEF or GDS; see {log}")
+
+    lef.parent.mkdir(parents=True, exist_ok=True)
+    gds.parent.mkdir(parents=True, exist_ok=True)
+    lef.write_text(header + "\n" + raw_lef.read_text())
+    shutil.copyfile(raw_gds, gds)
+
+
+def complaints(stderr):
+    """Magic's messages on stderr, continuation lines joined and its known notices taken out."""
+    messages = []
+    for line in stderr.splitlines():
+        if line[:1].isspace() and messages:
+            messages[-1] += " " + line.strip()
+        else:
+            messages.append(line.strip())
+
+    # some of Magic's messages end without a newline and run into the next one
+    found = []
+    for message in messages:
+        for notice in NOTICES:
+            message = notice.sub(" ", message)
+        if message.strip():
+            found.append(" ".join(message.split()))
+    return found
 
 
 def write_site(template, out, header):

@@ -3,7 +3,7 @@
 from pathlib import Path
 
 from birow.errors import BirowError, read_text
-from birow.sticks import function_name
+from birow.sticks import MODELS, function_name
 
 
 def read_subckt(path):
@@ -50,6 +50,10 @@ def write_target(source, cell, out, header, tuning=None):
         raise BirowError(source, f"subcircuit {name} is not {function_name(cell)}")
     if tuning is not None:
         raise BirowError(tuning, "tuning is not supported yet")
+    for device, model, _, _ in devices(source):
+        if model not in MODELS:
+            raise BirowError(source, f"device '{device}': model sky130_fd_pr__{model} is none of the devices "
+                                     f"that birow places ({', '.join(sorted(MODELS))})")
     text = [header, f".subckt {cell} {' '.join(ports)}", *body, ".ends", ""]
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)

@@ -158,6 +158,15 @@ def load_template(path):
             raise BirowError(path, f"field '{name}' must be positive")
     if not 0 < template.nwell_edge < template.height:
         raise BirowError(path, "field 'nwell_edge' must lie inside the row")
+
+    # one x track per site, in its middle
+    site_um = template.site_width * UNIT_UM
+    if template.tracks_x.pitch != template.site_width:
+        raise BirowError(path, f"field 'pin_tracks_x.pitch' = {template.tracks_x.pitch * UNIT_UM:g} um "
+                               f"is not the site width ({site_um:g} um)")
+    if 2 * template.tracks_x.offset != template.site_width:
+        raise BirowError(path, f"field 'pin_tracks_x.offset' = {template.tracks_x.offset * UNIT_UM:g} um "
+                               f"is not half the site width ({site_um / 2:g} um)")
     return template
 
 

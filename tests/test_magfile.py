@@ -1,3 +1,4 @@
+import os
 from pathlib import Path
 
 import pytest
@@ -59,3 +60,75 @@ def test_latin1_label():
     with pytest.raises(BirowError) as error:
         magfile.read(path)
     assert error.value.path == str(path)
+
+
+def read_fails(path, *words):
+    with pytest.raises(BirowError) as error:
+        magfile.read(path)
+    assert error.value.path == str(path)
+    for word in words:
+        assert word in error.value.message
+    return error.value
+
+
+def test_unknown_layer_section():
+    read_fails(CASES / "nokitlayer.mag", "line 8:", "unknown layer 'nokitlayer'")
+
+
+def test_unknown_layer_label():
+    read_fails(CASES / "label_nokitlayer.mag", "line 110:", "'nokitlayer'")
+
+
+@pytest.mark.parametrize("name, words", [
+    ("empty.mag", ["no 'magic' line"]),
+    ("truncated.mag", ["<< end >>"]),
+    ("nokit_tech.mag", ["line 3:", "nokit"]),
+    ("magscale_1_1.mag", ["line 4:", "magscale 1 1"]),
+    ("garbled.mag", ["line 7:", "ninety-six"]),
+    ("rect_three_numbers.mag", ["line 11:", "four coordinates"]),
+    ("inv_1_allnwell.mag", ["line 31:", "unknown layer 'allnwell'"]),
+    ("bbox_text.mag", ["line 123:", "'two'"]),
+    ("label_size_text.mag", ["line 110:", "'two'"]),
+])
+def test_bad_cell(name, words):
+    read_fails(CASES / name, *words)
+
+
+def primary_names(path, tmp_path):
+    """The aliases case written out again with every layer under its primary name."""
+    text = path.read_text()
+    for alias, primary in [("<< allwellplane >>", "<< nwell >>"), ("<< psub >>", "<< pwell >>"),
+                           ("<< pdiffusion >>", "<< pdiff >>"), ("<< li >>", "<< locali >>"),
+                           ("flabel li1 ", "flabel locali "), ("flabel pw ", "flabel pwell ")]:
+        assert alias in text
+        text = text.replace(alias, primary)
+    twin = tmp_path / path.name
+    twin.write_text(text)
+    return twin
+
+
+def test_aliases_read_as_primary_types(tmp_path):
+    path = CASES / "inv_1_aliases.mag"
+    mag = magfile.read(path)
+    twin = magfile.read(primary_names(path, tmp_path))
+    assert rects(mag) == rects(twin)
+    assert labels(mag) == labels(twin)
+    assert set(mag.layers) <= magfile.LAYERS
+
+
+def tech_section(name):
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        pytest.fail("PDK_ROOT must name the folder that holds the sky130A kit")
+    lines = (Path(root) / "sky130A/libs.tech/magic/sky130A.tech").read_text().splitlines()
+    start = lines.index(name)
+    end = lines.index("end", start)
+    return [line.split() for line in lines[start + 1:end] if line.split() and not line.lstrip().startswith("#")]
+
+
+def test_names_match_technology_file():
+    types = [words[1].split(",") for words in tech_section("types")]
+    names = {name: names[0] for names in types for name in names}
+    single = {words[0]: names[words[1]] for words in tech_section("aliases") if words[1] in names}
+    assert magfile.LAYERS == {names[0] for names in types}
+    assert magfile.ALIASES == {name: primary for name, primary in names.items() if name != primary} | single

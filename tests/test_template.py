@@ -38,6 +38,9 @@ def test_committed_rules():
     ("rows333_off_grid.toml", ["row_height", "0.005 um grid"]),
     ("rows333_text_site_width.toml", ["site_width", "must be a number"]),
     ("garbled.mag", ["not TOML"]),
+    ("rows333_site_050.toml", ["pin_tracks_x.pitch", "0.48 um", "site width (0.5 um)"]),
+    ("rows333_site_one_unit_wide.toml", ["pin_tracks_x.pitch", "0.48 um", "site width (0.485 um)"]),
+    ("rows333_x_offset_one_unit.toml", ["pin_tracks_x.offset", "0.235 um", "half the site width (0.24 um)"]),
 ])
 def test_bad_template(name, words):
     fails_naming(load_template, CASES / name, *words)

@@ -18,6 +18,8 @@ TOOL := $(VENV)/.installed $(wildcard birow/*.py) $(SOURCE) $(TARGET) $(RULES)
 MAKEFLAGS += --jobs=$(shell nproc)
 
 SOURCE_MAG := $(CELLS:%=build/source/mag/birow_r272__%.mag)
+SOURCE_LEF := $(CELLS:%=build/source/lef/birow_r272__%.lef) build/source/lef/birow_r272_site.lef
+SOURCE_SPICE := $(CELLS:%=build/source/spice/birow_r272__%.spice)
 TARGET_MAG := $(CELLS:%=build/mag/birow_r333__%.mag)
 TARGET_LEF := $(CELLS:%=build/lef/birow_r333__%.lef) build/lef/birow_r333_site.lef
 TARGET_SPICE := $(CELLS:%=build/spice/birow_r333__%.spice)
@@ -29,7 +31,7 @@ TYPICAL := build/liberty/birow_r333__tt_025C_1v80.lib
 .PHONY: all check views kit clean
 .DELETE_ON_ERROR:
 
-all: $(SOURCE_MAG) $(TARGET_MAG) $(TARGET_LEF) $(TARGET_SPICE) $(LIBERTY) $(VERILOG)
+all: $(SOURCE_MAG) $(SOURCE_LEF) $(SOURCE_SPICE) $(TARGET_MAG) $(TARGET_LEF) $(TARGET_SPICE) $(LIBERTY) $(VERILOG)
 
 $(VENV)/.installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -38,6 +40,15 @@ $(VENV)/.installed: pyproject.toml
 
 build/source/mag/birow_r272__%.mag: cells/%/sticks.toml $(TOOL)
 	$(BIROW) generate cells/$* --template $(SOURCE) --rules $(RULES) --out $@
+
+build/source/lef/birow_r272__%.lef: build/source/mag/birow_r272__%.mag $(TOOL)
+	$(BIROW) abstract $< --lef $@ --gds build/source/gds/birow_r272__$*.gds --run build/run/source_$*
+
+build/source/lef/birow_r272_site.lef: $(SOURCE) $(TOOL)
+	$(BIROW) site $(SOURCE) --out $@
+
+build/source/spice/birow_r272__%.spice: cells/%/schematic.spice $(TOOL)
+	$(BIROW) schematic $< --cell birow_r272__$* --out $@
 
 build/mag/birow_r333__%.mag: build/source/mag/birow_r272__%.mag $(TOOL)
 	$(BIROW) retarget $< --from $(SOURCE) --to $(TARGET) --rules $(RULES) --out $@
@@ -71,8 +82,10 @@ build/verilog/birow_r333__%.v: build/spice/birow_r333__%.spice $(TYPICAL) $(GRID
 
 # copy the built views over the committed ones, to be committed with the change that moved them
 views: all
-	mkdir -p source/mag lib/mag lib/lef lib/spice lib/liberty lib/verilog
+	mkdir -p source/mag source/lef source/spice lib/mag lib/lef lib/spice lib/liberty lib/verilog
 	cp $(SOURCE_MAG) source/mag/
+	cp $(SOURCE_LEF) source/lef/
+	cp $(SOURCE_SPICE) source/spice/
 	cp $(TARGET_MAG) lib/mag/
 	cp $(TARGET_LEF) lib/lef/
 	cp $(TARGET_SPICE) lib/spice/
@@ -89,6 +102,7 @@ check: all
 	$(VENV)/bin/pytest -q
 	@echo "signoff/pending:"
 	@cat signoff/pending
+	signoff run signoff/birow_r272.toml --only drc,abutment,lvs,lef,pex,rebuilt
 	signoff run signoff/birow.toml
 
 clean:

@@ -5,13 +5,17 @@ template's site and tracks exactly as it packs a retargeted cell.
 """
 
 from birow.errors import BirowError
-from birow.magfile import Port, Rect
+from birow.magfile import UNIT_UM, Port, Rect
 from birow.place import place
 from birow.sticks import MODELS, PortLabel, Shape, StickCell, planes_of
 from birow.template import load_toml, to_units
 
 CONTACT = 34            # licon, mcon: 0.17 um
 LOOSE_PITCH = 120       # 0.6 um between columns before packing
+POLY_TO_PSDM = 22       # licon.9: 0.11 um from a poly contact to p implant
+PSDM_ENCLOSURE = 25     # psdm.5a: the 0.125 um of p implant that Magic grows around p diffusion
+TAP_AREA = 2805         # nsd.10b, psd.10b: 0.07011 um2 of tap diffusion
+DEVICE_WIDTH = 84       # difftap.2: 0.42 um, the least W of a transistor
 
 
 def _subtract(rect, cut):
@@ -103,6 +107,13 @@ def generate(sticks_path, template, rules, library="birow_r272"):
 
     strips = data.get("strip", [])
     taps = data.get("tap", [])
+
+    # an hvt pfet keeps clear of the VPWR edge by the hvtp band's gap and enclosure, so that the rows sharing
+    # the rail never meet hvtp to hvtp
+    hvt_margin = max(margin, rules.named("hvtp.2") // 2 + rules.named("hvtp.3"))
+
+    def strip_margin(strip):
+        return hvt_margin if strip.get("model") == "pfet_01v8_hvt" else margin
     columns = 1 + max([len(s.get("nodes", [])) for s in strips] + [c.get("column", 0) + 1 for c in taps] + [0])
     width = LOOSE_PITCH * (columns + 1)
 
@@ -126,11 +137,15 @@ def generate(sticks_path, template, rules, library="birow_r272"):
         if model not in MODELS or (model[0] == "n") != (side == "n"):
             raise BirowError(path, f"field '{prefix}model' {model!r} is not a {side}-side device of the kit")
         w = _um(path, strip, "w", prefix)
+        if w < DEVICE_WIDTH:
+            raise BirowError(path, f"field '{prefix}w' = {strip['w']} is under the {DEVICE_WIDTH * UNIT_UM:.2f} um "
+                                   "least width of a transistor (difftap.2)")
         length = _um(path, strip, "l", prefix)
         nodes = strip.get("nodes", [])
         if len(nodes) < 3 or len(nodes) % 2 == 0:
             raise BirowError(path, f"field '{prefix}nodes' must alternate diffusion and gate nets")
-        y0, y1 = (margin, margin + w) if side == "n" else (height - margin - w, height - margin)
+        edge = strip_margin(strip)
+        y0, y1 = (edge, edge + w) if side == "n" else (height - edge - w, height - edge)
         diff_layer = "ndiff" if side == "n" else "pdiff"
         contact_layer = "ndiffc" if side == "n" else "pdiffc"
         rail = "VGND" if side == "n" else "VPWR"
@@ -162,7 +177,9 @@ def generate(sticks_path, template, rules, library="birow_r272"):
 
     # taps: a contact stack on its own diffusion, wired to its rail; the diffusion keeps clear of the
     # implant stripe along the rail, which takes the other implant
-    tap_margin = rules.value("spacing", "implant", "implant") // 2 + rules.named("nsd.5b")
+    tap_enclosure = rules.named("nsd.5b")
+    implant_space = rules.value("spacing", "implant", "implant")
+    tap_margin = implant_space // 2 + tap_enclosure
     for number, tap in enumerate(taps, 1):
         prefix = f"tap[{number}]."
         side = tap.get("side")
@@ -181,13 +198,43 @@ def generate(sticks_path, template, rules, library="birow_r272"):
             centres = [last - k * pitch for k in reversed(range(count))]
             layer, cut, reach = "nsubdiff", "nsubdiffcont", (centres[0] - half - li_end, height)
             net = "VPWR"
-        painter.paint(layer, Rect(x - half, centres[0] - half - tap_end, x + half, centres[-1] + half + tap_end))
+        diffusion = Rect(x - half, centres[0] - half - tap_end, x + half, centres[-1] + half + tap_end)
+
+        # a one-contact tap is short of the minimum area, so it grows away from its rail
+        short = max(0, -(-TAP_AREA // diffusion.width) - diffusion.height)
+        if side == "n":
+            diffusion = Rect(diffusion.x0, diffusion.y0, diffusion.x1, diffusion.y1 + short)
+        else:
+            diffusion = Rect(diffusion.x0, diffusion.y0 - short, diffusion.x1, diffusion.y1)
+
+        # the neighbour's like implant reaches the implant edge, so the tap's own stays the implant spacing short of it
+        if side == "n":
+            clear = template.implant_edge - diffusion.y1 - tap_enclosure
+        else:
+            clear = diffusion.y0 - tap_enclosure - template.implant_edge
+        if clear < implant_space:
+            raise BirowError(path, f"{count} contacts in {prefix[:-1]} bring its implant within "
+                                   f"{implant_space * UNIT_UM:.2f} um of the implant edge")
+        painter.paint(layer, diffusion)
         for c in centres:
             painter.paint(cut, Rect(x - half, c - half, x + half, c + half))
         wires.setdefault((index, net), []).append(reach)
 
-    # poly: one line per gate net and column, capped past the outermost diffusion
+    # input contacts: between the strips and clear of the p implant, on their y track where that allows
     inputs = data.get("input", [])
+    n_top = max([margin + to_units(path, "w", s["w"]) for s in strips if s["side"] == "n"], default=0)
+    p_bottom = min([height - strip_margin(s) - to_units(path, "w", s["w"]) for s in strips if s["side"] == "p"],
+                   default=height)
+    lowest = n_top + rules.value("spacing", "polylicon", "diff") + half
+    highest = min(template.implant_edge - POLY_TO_PSDM, p_bottom - PSDM_ENCLOSURE - POLY_TO_PSDM) - half
+    if inputs and lowest > highest:
+        raise BirowError(path, "no room for a poly contact between the n and p strips")
+    contact_y = {}
+    for number, entry in enumerate(inputs, 1):
+        track = template.tracks_y.offset + template.tracks_y.pitch * entry.get("track", 0)
+        contact_y[number] = (track, min(max(track, lowest), highest))
+
+    # poly: one line per gate net and column, capped past the outermost diffusion
     for index, nets in gates.items():
         x = column_x(index)
         for net, spans in nets.items():
@@ -198,14 +245,14 @@ def generate(sticks_path, template, rules, library="birow_r272"):
                     length = to_units(path, "l", strip["l"])
             low = min(y0 for y0, _ in spans) - poly_end
             high = max(y1 for _, y1 in spans) + poly_end
-            for entry in inputs:
+            for number, entry in enumerate(inputs, 1):
                 if entry.get("net") == net:
-                    centre = template.tracks_y.offset + template.tracks_y.pitch * entry.get("track", 0)
+                    centre = contact_y[number][1]
                     low = min(low, centre - half - poly_pad_end)
                     high = max(high, centre + half + poly_pad_end)
             painter.paint("poly", Rect(x - length // 2, low, x + length // 2, high), under=True)
 
-    # inputs: a poly contact on a y track, with a bar back to the gate
+    # inputs: a poly contact with a bar back to the gate, and li1 over the contact and the track
     pins = []
     for number, entry in enumerate(inputs, 1):
         prefix = f"input[{number}]."
@@ -214,14 +261,31 @@ def generate(sticks_path, template, rules, library="birow_r272"):
         if not columns_of_net:
             raise BirowError(path, f"field '{prefix}net' {net!r} drives no gate")
         x = column_x(entry.get("column", 0))
-        y = template.tracks_y.offset + template.tracks_y.pitch * entry.get("track", 0)
+        track, y = contact_y[number]
         pad = Rect(x - half - poly_side, y - half - poly_pad_end, x + half + poly_side, y + half + poly_pad_end)
         for gate_column in columns_of_net:
             gx = column_x(gate_column)
             painter.paint("poly", Rect(min(pad.x0, gx), pad.y0, max(pad.x1, gx), pad.y1), under=True)
         painter.paint("polycont", Rect(x - half, y - half, x + half, y + half))
-        painter.paint("locali", Rect(x - half - li_end, y - half, x + half + li_end, y + half), under=True)
-        pins.append((net, x, y))
+        reach = (min(y, track) - half, max(y, track) + half)
+        for (index, other), spans in wires.items():
+            if index == entry.get("column", 0) and other != net:
+                for low, high in spans:
+                    if reach[0] < high + li_space and low < reach[1] + li_space:
+                        raise BirowError(path, f"field '{prefix}track' brings the li1 of {net} within "
+                                               f"{li_space * UNIT_UM:.2f} um of {other} on column {index}")
+        painter.paint("locali", Rect(x - half - li_end, reach[0], x + half + li_end, reach[1]), under=True)
+        pins.append((net, x, track))
+
+    # li1 runs only along a column, so a net on two columns would stay two pieces
+    columns_of = {}
+    for index, net in wires:
+        if net not in ("VGND", "VPWR"):
+            columns_of.setdefault(net, []).append(index)
+    for net, found in columns_of.items():
+        if len(found) > 1:
+            raise BirowError(path, f"net {net} is on columns {' and '.join(map(str, sorted(found)))}, and the "
+                                   "generator draws no li1 between columns")
 
     # li1 on every diffusion column: one wire per net, joined across strips
     for (index, net), spans in sorted(wires.items()):

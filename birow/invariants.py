@@ -6,6 +6,7 @@ from pathlib import Path
 from birow import magfile, schematic, sticks
 from birow.errors import BirowError
 from birow.magfile import UNIT_UM, Rect
+from birow.place import ACCESS, uncovered
 
 SUPPLY_NETS = sticks.RAIL_NETS + sticks.BODY_NETS
 LI_TYPES = sticks.PLANES["locali"]
@@ -38,9 +39,12 @@ def device_problems(target_mag_path, schematic_path, template):
 
 
 def pin_problems(mag_path, template):
-    """Every signal pin label centred on an li1 track crossing, over li1 or a contact that carries li1."""
+    """Every signal pin label sits on a track crossing, and an mcon-sized square centred there lies wholly on the
+    li1 that the label is on, as a router's access point needs."""
     mag = magfile.read(mag_path)
-    li = [rect for layer, rect in mag.rects(*sorted(LI_TYPES))]
+    tiles = [rect for layer, rect in mag.rects(*sorted(LI_TYPES))]
+    groups = sticks.roots(len(tiles), lambda i, j: tiles[i].touches(tiles[j]))
+    half = ACCESS // 2
     problems = []
     for label in mag.labels:
         if label.port is None or label.text in SUPPLY_NETS:
@@ -50,12 +54,20 @@ def pin_problems(mag_path, template):
         x = (label.rect.x0 + label.rect.x1) / 2
         y = (label.rect.y0 + label.rect.y1) / 2
         where = f"pin {label.text} at ({_um(x)}, {_um(y)}) um"
-        if not template.tracks_x.on(x):
-            problems.append(f"{where} is off the {template.name} x tracks")
-        if not template.tracks_y.on(y):
-            problems.append(f"{where} is off the {template.name} y tracks")
-        if not any(rect.contains(x, y) for rect in li):
+        off = [f"{where} is off the {template.name} {axis} tracks"
+               for axis, tracks, value in (("x", template.tracks_x, x), ("y", template.tracks_y, y))
+               if value != int(value) or not tracks.on(int(value))]
+        if off:
+            problems += off
+            continue
+        roots = {root for rect, root in zip(tiles, groups) if rect.contains(x, y)}
+        if not roots:
             problems.append(f"{where} is not on li1")
+            continue
+        own = [rect for rect, root in zip(tiles, groups) if root in roots]
+        square = Rect(int(x) - half, int(y) - half, int(x) + half, int(y) + half)
+        if uncovered(square, own):
+            problems.append(f"{where} has no mcon-sized square of its li1 centred there")
     return problems
 
 

@@ -11,9 +11,10 @@ from dataclasses import dataclass, replace
 
 from birow.errors import BirowError
 from birow.magfile import UNIT_UM, Label, MagFile, Port, Rect
-from birow.sticks import PLANES, RULE_LAYERS, Shape, planes_of, roots
+from birow.sticks import PLANES, RULE_LAYERS, Shape, bounding, planes_of, roots
 
 ALL_PLANES = frozenset(PLANES)
+ACCESS = 34             # a router's mcon on li1, 0.17 um
 LI = frozenset({"locali"})
 # a well island hangs from the taps and devices inside it; only the template's nwell edge is a landmark
 WELL = frozenset({"well"})
@@ -124,23 +125,46 @@ class Placer:
             if band.fixed is not None and floor > band.fixed:
                 raise BirowError(self.path, f"bands below y = {band.low * UNIT_UM:.3f} um must move further "
                                             "than the template allows")
-            shift = max(want, floor)
+            checks = []
             for low, high, pin in windows:
                 low_band, low_offset = axis.anchor(low, LI)
                 high_band, high_offset = axis.anchor(high, LI)
                 if high_band != index:
                     continue
-                bottom = axis.bands[low_band].low + low_offset + (shifts[low_band] if low_band < index else shift)
-                top = band.low + high_offset + shift
-                if not target.tracks_y.inside(bottom, top):
-                    if band.fixed is not None:
-                        raise BirowError(self.path, f"pin {pin.name} cannot reach a y track")
-                    shift += target.tracks_y.inside(bottom, bottom + target.tracks_y.pitch)[0] - \
-                        (bottom if low_band == index else top)
-            shifts.append(shift)
+
+                def ends(shift, low_band=low_band, low_offset=low_offset, high_offset=high_offset):
+                    moved = shifts[low_band] if low_band < index else shift
+                    return axis.bands[low_band].low + low_offset + moved, band.low + high_offset + shift
+
+                checks.append((pin, ends))
+            # in y the extra row height leaves room to centre an access square on the track
+            shifts.append(self._fit(max(want, floor), checks, target.tracks_y, "y", band.fixed is not None, ACCESS // 2))
         self.y_shifts = shifts
         return [Shape(s.layer, Rect(s.rect.x0, self.map_y(s.rect.y0, s.layer), s.rect.x1,
                                     self.map_y(s.rect.y1, s.layer)), s.role) for s in shapes]
+
+    def _fit(self, start, checks, tracks, axis_name, fixed=False, margin=0):
+        """Least place from start for a band at which the li1 of every pin that ends on it crosses a track.
+        checks holds (pin, ends), where ends gives the pin's li1 run for a place of the band. Every pin is checked
+        at the place chosen, so a pin placed first cannot be moved off its track by the next. A place that keeps
+        each track `margin` inside its run is taken first, where one is in reach."""
+        def fits(value, chosen=checks, margin=0):
+            return all(tracks.inside(low + margin, high - margin) for low, high in (ends(value) for _, ends in chosen))
+
+        # a pin whose run moves wholly with the band fits again one pitch on, so two pitches settle every case
+        trials = [start] if fixed else range(start, start + 2 * tracks.pitch + 1)
+        for wanted in dict.fromkeys((margin, 0)):
+            for value in trials:
+                if fits(value, margin=wanted):
+                    return value
+        for k, (pin, ends) in enumerate(checks):
+            if not any(fits(value, [(pin, ends)]) for value in trials):
+                raise BirowError(self.path, f"pin {pin.name} cannot reach a {self.target.name} {axis_name} track")
+            for other, other_ends in checks[:k]:
+                if not any(fits(value, [(pin, ends), (other, other_ends)]) for value in trials):
+                    raise BirowError(self.path, f"pins {other.name} and {pin.name} end on one band, and no place of "
+                                                f"it puts both on {self.target.name} {axis_name} tracks")
+        raise BirowError(self.path, f"no place of a band puts all of its pins on {self.target.name} {axis_name} tracks")
 
     def map_y(self, value, layer="locali"):
         index, _ = self.y_axis.anchor(value, planes_of(layer))
@@ -252,17 +276,18 @@ class Placer:
             for low_band, low_offset, high_band, high_offset, distance in constraints:
                 if high_band == index:
                     position = max(position, positions[low_band] + low_offset - high_offset + distance)
+            checks = []
             for low, high, pin in windows:
                 low_band, low_offset = axis.anchor(low, LI)
                 high_band, high_offset = axis.anchor(high, LI)
                 if high_band != index:
                     continue
-                left = (positions[low_band] if low_band < index else position) + low_offset
-                right = position + high_offset
-                if not tracks.inside(left, right):
-                    next_track = tracks.inside(left, left + tracks.pitch)[0]
-                    position += next_track - (left if low_band == index else right)
-            positions.append(position)
+
+                def ends(position, low_band=low_band, low_offset=low_offset, high_offset=high_offset):
+                    return (positions[low_band] if low_band < index else position) + low_offset, position + high_offset
+
+                checks.append((pin, ends))
+            positions.append(self._fit(position, checks, tracks, "x"))
 
         positions[-1] = self.target.width_for(max(positions[-1], self.target.site_width))
         self.x_positions = positions
@@ -273,19 +298,84 @@ class Placer:
         index, offset = self.x_axis.anchor(value, planes_of(layer))
         return self.x_positions[index] + offset
 
-    def pin_point(self, pin, shapes):
-        """The label's new place: a track crossing on its li1, nearest to where it was."""
-        x = self.map_x(pin.x)
-        y = self.map_y(pin.y)
-        low, high = li_run(shapes, x, y, "y")
-        ys = self.target.tracks_y.inside(low, high)
-        if ys:
-            y = min(ys, key=lambda t: (abs(t - y), t))
-            run = li_run(shapes, x, y, "x")
-            xs = self.target.tracks_x.inside(*run) if run else []
-            if xs:
-                return min(xs, key=lambda t: (abs(t - x), t)), y
-        raise BirowError(self.path, f"pin {pin.name} is off the {self.target.name} li1 tracks")
+    def pin_access(self, name, x, y, shapes, width):
+        """(x, y, li1 to add) for a pin: a track crossing whose mcon-sized square lies wholly on the pin's li1,
+        adding li1 to hold the square where the rules leave room. A crossing that needs nothing is taken first,
+        then the least li1 added, then the crossing nearest (x, y), the label's place after packing."""
+        tiles = [s.rect for s in shapes if "locali" in planes_of(s.layer)]
+        height = self.target.height
+        rails = [Rect(0, -ACCESS // 2, width, ACCESS // 2), Rect(0, height - ACCESS // 2, width, height + ACCESS // 2)]
+        groups = roots(len(tiles), lambda i, j: tiles[i].touches(tiles[j]))
+        found = [root for rect, root in zip(tiles, groups) if rect.contains(x, y)]
+        if not found:
+            raise BirowError(self.path, f"pin {name} has no li1 under its label")
+        own = [rect for rect, root in zip(tiles, groups) if root == found[0]]
+        others = [rect for rect, root in zip(tiles, groups) if root != found[0]] + rails
+        spacing = self.rules.value("spacing", "li", "li")
+        box = bounding(own)
+        best = None
+        for ty in self.target.tracks_y.inside(box.y0 - ACCESS // 2, box.y1 + ACCESS // 2):
+            for tx in self.target.tracks_x.inside(box.x0 - ACCESS // 2, box.x1 + ACCESS // 2):
+                square = Rect(tx - ACCESS // 2, ty - ACCESS // 2, tx + ACCESS // 2, ty + ACCESS // 2)
+                added = uncovered(square, own)
+                if added and not self._room(square, own, others, spacing, width):
+                    continue
+                cost = (sum(r.width * r.height for r in added), abs(tx - x) + abs(ty - y), ty, tx)
+                if best is None or cost < best[0]:
+                    best = (cost, tx, ty, added)
+        if best is None:
+            raise BirowError(self.path, f"pin {name} has no room on the {self.target.name} li1 tracks for an "
+                                        f"mcon-sized square")
+        return best[1], best[2], best[3]
+
+    @staticmethod
+    def _room(square, own, others, spacing, width):
+        """li1 for an access square: it must overlap the pin's li1, keep the li1 spacing to every other net and
+        to the cell's sides, and leave no notch narrower than the spacing against the pin's own li1."""
+        if not any(overlap(square, rect) for rect in own):
+            return False
+        if square.x0 < spacing // 2 or square.x1 > width - spacing // 2:
+            return False
+        if any(closer(square, rect, spacing) for rect in others):
+            return False
+        for rect in own:
+            if closer(square, rect, spacing) and not overlap(square, rect) and not square.touches(rect):
+                if uncovered(between(square, rect), own + [square]):
+                    return False
+        return True
+
+
+def overlap(a, b):
+    return min(a.x1, b.x1) > max(a.x0, b.x0) and min(a.y1, b.y1) > max(a.y0, b.y0)
+
+
+def closer(a, b, distance):
+    """True when a and b are nearer than distance, corners measured straight across."""
+    dx = max(0, a.x0 - b.x1, b.x0 - a.x1)
+    dy = max(0, a.y0 - b.y1, b.y0 - a.y1)
+    return dx * dx + dy * dy < distance * distance
+
+
+def between(a, b):
+    """The rectangle that spans the gap between two rectangles that do not overlap."""
+    xs = sorted((a.x0, a.x1, b.x0, b.x1))
+    ys = sorted((a.y0, a.y1, b.y0, b.y1))
+    x0, x1 = (max(a.x0, b.x0), min(a.x1, b.x1)) if min(a.x1, b.x1) > max(a.x0, b.x0) else (xs[1], xs[2])
+    y0, y1 = (max(a.y0, b.y0), min(a.y1, b.y1)) if min(a.y1, b.y1) > max(a.y0, b.y0) else (ys[1], ys[2])
+    return Rect(x0, y0, x1, y1)
+
+
+def uncovered(area, tiles):
+    """Pieces of area that no tile covers, as rectangles on the grid of all their edges."""
+    xs = sorted({area.x0, area.x1} | {v for t in tiles for v in (t.x0, t.x1) if area.x0 < v < area.x1})
+    ys = sorted({area.y0, area.y1} | {v for t in tiles for v in (t.y0, t.y1) if area.y0 < v < area.y1})
+    pieces = []
+    for y0, y1 in zip(ys, ys[1:]):
+        for x0, x1 in zip(xs, xs[1:]):
+            middle = ((x0 + x1) / 2, (y0 + y1) / 2)
+            if not any(t.x0 < middle[0] < t.x1 and t.y0 < middle[1] < t.y1 for t in tiles):
+                pieces.append(Rect(x0, y0, x1, y1))
+    return pieces
 
 
 def li_run(shapes, x, y, axis_name):
@@ -321,9 +411,14 @@ def place(cell, source, target, rules, path):
     after = placer.place_x(after_y)
     width = placer.x_positions[-1]
 
-    points = {pin.name: placer.pin_point(pin, after) for pin in cell.pins}
+    points = {}
+    for pin in cell.pins:
+        x, y, added = placer.pin_access(pin.name, placer.map_x(pin.x), placer.map_y(pin.y), after, width)
+        points[pin.name] = (x, y)
+        after += [Shape("locali", rect, "wire") for rect in added]
     implant = (rules.named("nsd.5b"), rules.value("spacing", "implant", "implant") // 2)
-    return draw(cell, after, points, width, target, implant)
+    hvt = (rules.named("hvtp.2"), rules.named("hvtp.3"), rules.named("hvtp.4"))
+    return draw(cell, after, points, width, target, implant, hvt, path)
 
 
 def implant_hints(shapes, width, template, enclosure, stripe):
@@ -352,7 +447,29 @@ def implant_hints(shapes, width, template, enclosure, stripe):
     return hints
 
 
-def draw(cell, shapes, points, width, template, implant):
+def hvtp_hints(shapes, width, template, spacing, enclosure, clearance, path):
+    """Threshold-adjust mask of a cell with hvt pfets: the whole width, from the nwell edge to half the hvtp spacing
+    below the VPWR edge. Every hvt cell carries the same band, so hvt cells side by side join into one band, and
+    bands of the two rows that share a VPWR rail stay the full spacing apart. A band that reached the rail would
+    meet the flipped row's band corner to corner wherever two hvt cells sit diagonally, which fails hvtp.1 and
+    hvtp.2, so the hvt gates must keep the spacing and enclosure clear of the VPWR edge."""
+    gates = [s.rect for s in shapes if s.layer == "pmoshvt"]
+    if not gates:
+        return []
+    hint = Rect(0, template.nwell_edge, width, template.height - spacing // 2)
+    for gate in gates:
+        if gate.y0 - enclosure < hint.y0 or gate.y1 + enclosure > hint.y1:
+            raise BirowError(path, f"the hvt gate at ({gate.x0 * UNIT_UM:.3f}, {gate.y0 * UNIT_UM:.3f}) um must lie "
+                                   f"{enclosure * UNIT_UM:.2f} um inside the hvtp band from the nwell edge to "
+                                   f"{(template.height - hint.y1) * UNIT_UM:.2f} um below the VPWR edge")
+    for other in (s.rect for s in shapes if s.layer in ("pmos", "pmoslvt", "nmos", "nmoslvt")):
+        if closer(hint, other, clearance):
+            raise BirowError(path, f"the gate at x = {other.x0 * UNIT_UM:.3f} um is not hvt and lies within "
+                                   f"{clearance * UNIT_UM:.2f} um of the hvtp that the cell's hvt pfets need")
+    return [hint]
+
+
+def draw(cell, shapes, points, width, template, implant, hvt, path):
     mag = MagFile()
     height = template.height
     by_layer = {}
@@ -409,6 +526,10 @@ def draw(cell, shapes, points, width, template, implant):
         ("LEFsite", template.site),
         ("LEFsymmetry", cell.lef_symmetry),
     ]
-    for mask, rects in sorted(implant_hints(shapes, width, template, *implant).items()):
+    hints = implant_hints(shapes, width, template, *implant)
+    hvtp = hvtp_hints(shapes, width, template, *hvt, path)
+    if hvtp:
+        hints["HVTP"] = hvtp
+    for mask, rects in sorted(hints.items()):
         mag.properties.append((f"MASKHINTS_{mask}", " ".join(f"{r.x0} {r.y0} {r.x1} {r.y1}" for r in rects)))
     return mag

@@ -108,6 +108,7 @@ def load_template(path):
 
     text("rail_width_reason")
     text("nwell_edge_reason")
+    text("implant_edge_reason")
     pitch = _field(path, data, "met1_pitch")
 
     strap_value = _field(path, data, "strap")

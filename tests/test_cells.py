@@ -6,6 +6,7 @@ from birow.invariants import device_problems, pin_problems, rail_problems
 
 ROOT = Path(__file__).resolve().parent.parent
 TARGETS = sorted((ROOT / "lib/mag").glob("*.mag"))
+SOURCES = sorted((ROOT / "source/mag").glob("*.mag"))
 
 
 def test_every_cell_is_here():
@@ -21,6 +22,11 @@ def test_devices_match_source_schematic(mag, rows333):
 @pytest.mark.parametrize("mag", TARGETS, ids=lambda path: path.stem)
 def test_pins_on_tracks(mag, rows333):
     assert pin_problems(mag, rows333) == []
+
+
+@pytest.mark.parametrize("mag", SOURCES, ids=lambda path: path.stem)
+def test_source_pins_on_tracks(mag, rows272):
+    assert pin_problems(mag, rows272) == []
 
 
 def test_rails_join(rows333):

@@ -4,6 +4,7 @@ import pytest
 
 from birow import magfile
 from birow.cli import main
+from birow.errors import BirowError
 from birow.magfile import Port, Rect
 from birow.place import ALL_PLANES, LI, Axis, Placer, li_run
 from birow.sticks import PortLabel, Shape, StickCell
@@ -117,9 +118,39 @@ def test_pin_row_shifts_up_to_target_track(rows272, rows333, rules):
     label = PortLabel("A", "locali", 64, 238, Port(1))
     placer = Placer(cell([contact], 276, [label]), rows272, rows333, rules, "case")
     placed = placer.place_y([contact])
-    # 1.105 to 1.275 um misses the 1.295 um track, so the row moves up by 0.19 um
-    assert placed[0].rect.y0 == 259
-    assert rows333.tracks_y.on(placed[0].rect.y0)
+    # 1.105 to 1.275 um misses the 1.295 um track, so the row moves up by 0.105 um to centre the contact on it
+    assert placed[0].rect.y0 == 242
+    assert rows333.tracks_y.on((placed[0].rect.y0 + placed[0].rect.y1) // 2)
+
+
+def pad(y0, y1, name):
+    return Shape("locali", Rect(20, y0, 60, y1), "wire"), PortLabel(name, "locali", 40, (y0 + y1) // 2, Port(1))
+
+
+def test_two_pins_on_one_band_both_reach_tracks(rows272, rows333, rules):
+    # A1 holds the 0.555 um track on its bottom edge as it stands; S reaches one only 0.195 um up, which takes A1
+    # off its track, so the band must go on to 0.2 um, where both hold one
+    contact = Shape("polycont", Rect(20, 111, 54, 145), "contact")
+    first, first_label = pad(111, 145, "A1")
+    second, second_label = pad(200, 220, "S")
+    shapes = [contact, first, second]
+    placer = Placer(cell(shapes, 276, [first_label, second_label]), rows272, rows333, rules, "case")
+    placed = placer.place_y(shapes)
+    assert placed[0].rect.y0 == 151
+    for shape in placed[1:]:
+        assert rows333.tracks_y.inside(shape.rect.y0, shape.rect.y1)
+
+
+def test_pins_that_no_place_of_their_band_fits(rows272, rows333, rules):
+    # two 0.17 um pads whose starts differ by 0.555 um, half a track pitch more than one pitch: no shift puts a
+    # 0.37 um track through both
+    contact = Shape("polycont", Rect(20, 100, 54, 134), "contact")
+    first, first_label = pad(100, 134, "A1")
+    second, second_label = pad(211, 245, "S")
+    shapes = [contact, first, second]
+    placer = Placer(cell(shapes, 276, [first_label, second_label]), rows272, rows333, rules, "case")
+    with pytest.raises(BirowError, match="pins A1 and S end on one band"):
+        placer.place_y(shapes)
 
 
 def test_p_half_moves_with_top_rail(rows272, rows333, rules):

@@ -38,3 +38,55 @@ def test_inverter_devices(rows272, rules):
     mag = generate(ROOT / "cells/inv_1/sticks.toml", rows272, rules)
     assert [(r.width, r.height) for r in mag.layers["nmos"]] == [(30, 130)]
     assert [(r.width, r.height) for r in mag.layers["pmos"]] == [(30, 200)]
+
+
+def inverter(tmp_path, change):
+    """inv_1's description with one text replaced."""
+    folder = tmp_path / "cell"
+    folder.mkdir(exist_ok=True)
+    text = (ROOT / "cells/inv_1/sticks.toml").read_text()
+    old, new = change
+    assert old in text
+    (folder / "sticks.toml").write_text(text.replace(old, new, 1))
+    return folder / "sticks.toml"
+
+
+def test_net_on_two_columns(tmp_path, rows272, rules):
+    with pytest.raises(BirowError, match="sticks.toml: net Y is on columns 0 and 4, and the generator draws no li1 "
+                                         "between columns"):
+        generate(sticks(tmp_path, "sticks_nand2.toml"), rows272, rules)
+
+
+@pytest.mark.parametrize("w", ["0.1", "0.36", "0.4", "0.415"])
+def test_device_under_least_width(w, tmp_path, rows272, rules):
+    path = inverter(tmp_path, ("w = 0.65", f"w = {w}"))
+    with pytest.raises(BirowError, match=rf"field 'strip\[1\].w' = {w} is under the 0.42 um least width"):
+        generate(path, rows272, rules)
+
+
+def test_device_at_least_width(tmp_path, rows272, rules):
+    mag = generate(inverter(tmp_path, ("w = 0.65", "w = 0.42")), rows272, rules)
+    assert [r.height for r in mag.layers["nmos"]] == [84]
+
+
+def test_input_track_on_a_diffusion_wire(tmp_path, rows272, rules):
+    # track 0 puts A's li1 over the VGND contacts of column 0
+    path = inverter(tmp_path, ("track = 3", "track = 0"))
+    with pytest.raises(BirowError, match=r"field 'input\[1\].track' brings the li1 of A within 0.17 um of VGND "
+                                         "on column 0"):
+        generate(path, rows272, rules)
+
+
+def test_tap_implant_near_the_edge(tmp_path, rows272, rows333, rules):
+    path = sticks(tmp_path, "sticks_tap_two_contacts.toml")
+    with pytest.raises(BirowError, match=r"2 contacts in tap\[1\] bring its implant within 0.38 um of the implant edge"):
+        generate(path, rows272, rules)
+    generate(path, rows333, rules)
+
+
+def test_hvt_pfet_keeps_clear_of_the_rail(rows272, rules):
+    mag = generate(CASES / "inv_hvt/sticks.toml", rows272, rules)
+    gate, = mag.layers["pmoshvt"]
+    assert rows272.height - gate.y1 == 74
+    hints = dict(mag.properties)["MASKHINTS_HVTP"].split()
+    assert [int(v) for v in hints] == [0, rows272.nwell_edge, mag.bbox().x1, rows272.height - 38]

@@ -86,9 +86,29 @@ def test_device_size_with_unit(rows333):
 
 # pins
 
-@pytest.mark.parametrize("name", ["pins_on_tracks.mag", "pin_on_li_edge.mag"])
-def test_pins_hold(name, rows333):
-    assert pin_problems(CASES / name, rows333) == []
+def test_pins_hold(rows333):
+    assert pin_problems(CASES / "pins_on_tracks.mag", rows333) == []
+
+
+def test_pin_on_li_edge(rows333):
+    assert pin_problems(CASES / "pin_on_li_edge.mag", rows333) == [
+        "pin A at (0.240, 0.555) um has no mcon-sized square of its li1 centred there"]
+
+
+# B's poly contact is exactly the access square, so one unit off on any side leaves the square short
+@pytest.mark.parametrize("rect", ["32 168 65 202", "31 169 65 202", "31 168 64 202", "31 168 65 201"])
+def test_access_square_one_unit_short(rect, rows333, tmp_path):
+    path = tmp_path / "short.mag"
+    path.write_text((CASES / "pins_on_tracks.mag").read_text().replace("rect 31 168 65 202", f"rect {rect}"))
+    assert pin_problems(path, rows333) == [
+        "pin B at (0.240, 0.925) um has no mcon-sized square of its li1 centred there"]
+
+
+def test_access_square_on_two_tiles(rows333, tmp_path):
+    path = tmp_path / "split.mag"
+    text = (CASES / "pins_on_tracks.mag").read_text()
+    path.write_text(text.replace("rect 31 20 65 130", "rect 31 20 65 111\nrect 31 111 65 130"))
+    assert pin_problems(path, rows333) == []
 
 
 def test_pin_off_x(rows333):

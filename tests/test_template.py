@@ -35,6 +35,7 @@ def test_committed_rules():
 
 @pytest.mark.parametrize("name, words", [
     ("rows333_no_nwell_edge.toml", ["missing field 'nwell_edge'"]),
+    ("rows333_no_implant_reason.toml", ["missing field 'implant_edge_reason'"]),
     ("rows333_off_grid.toml", ["row_height", "0.005 um grid"]),
     ("rows333_text_site_width.toml", ["site_width", "must be a number"]),
     ("garbled.mag", ["not TOML"]),

@@ -1,4 +1,4 @@
-# pin A on the left edge of its li1
+# pin A on the left edge of its li1, so no access square fits
 magic
 tech sky130A
 magscale 1 2

@@ -1,0 +1,25 @@
+# inv_1 with an hvt pfet, to try the hvtp that the placer draws
+name = "inv_hvt"
+ports = ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
+class = "CORE"
+symmetry = "X Y"
+pins = { A = "input", Y = "output" }
+
+[[strip]]
+side = "n"
+model = "nfet_01v8"
+w = 0.65
+l = 0.15
+nodes = ["VGND", "A", "Y"]
+
+[[strip]]
+side = "p"
+model = "pfet_01v8_hvt"
+w = 0.75
+l = 0.15
+nodes = ["VPWR", "A", "Y"]
+
+[[input]]
+net = "A"
+column = 0
+track = 3

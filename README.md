@@ -9,13 +9,19 @@ On a fresh machine, from the top of the repository:
 | command | does |
 |---|---|
 | `make` | makes `.venv` with the `birow` tool, generates the source cells, retargets them, writes LEF, GDS and target schematics, extracts the committed layout with `signoff extract`, characterises it and writes Liberty and Verilog, all into `build/` |
-| `make check` | `make`, then `pytest`, prints `signoff/pending`, and runs `signoff run signoff/birow.toml` |
+| `make check` | `make`, then `pytest`, prints `signoff/pending`, runs the drawn checks of the source library and then `signoff run signoff/birow.toml` |
 
-`make views` copies the built views over the committed ones (`source/mag`, `lib/mag`, `lib/lef`, `lib/spice`, `lib/liberty`, `lib/verilog`), to be committed with the change that moved them. signoff holds the committed views to the rebuilt ones. The Makefile runs one job per core.
+`make views` copies the built views over the committed ones (`source/mag`, `source/lef`, `source/spice`, `lib/mag`, `lib/lef`, `lib/spice`, `lib/liberty`, `lib/verilog`), to be committed with the change that moved them. signoff holds the committed views to the rebuilt ones. The Makefile runs one job per core.
 
 ## Tools
 
 The build needs Magic 8.3, ngspice 45, Python 3.11, GNU make and the sky130A kit under `$PDK_ROOT`, and it calls `signoff extract` for the netlists that it characterises. Sign-off needs `signoff`, the machine's sign-off command, which runs Magic, netgen, KLayout and ngspice itself. Only a last line of `SIGNOFF PASS` from `signoff run signoff/birow.toml` means the library is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, one row each with its reason, and the release is not done until that list is empty.
+
+## Source library
+
+The source cells stand for the platform group's own cells, so they must be legal layout as well. `signoff/birow_r272.toml` holds `birow_r272` on 2.72 um rows, with LEF written by Magic as for the target and schematics named `birow_r272__NAME`, and `make check` runs `signoff run signoff/birow_r272.toml --only drc,abutment,lvs,lef,pex`. That run ends in `SIGNOFF PARTIAL` when the five checks pass, and it exits 1 and stops `make check` when any of them fails.
+
+The source library's logic, Liberty and routed checks are not run in this release, because it has no Liberty, Verilog or routed block of its own yet. They wait for the next release, when retargeting back onto 2.72 um rows makes `birow_r272` a signed-off library of its own.
 
 ## Layout of the repository
 
@@ -28,9 +34,11 @@ The build needs Magic 8.3, ngspice 45, Python 3.11, GNU make and the sky130A kit
 | `templates/rows272.toml`, `templates/rows333.toml` | the row templates |
 | `rules/sky130.toml` | the kit's rules that the placer packs against |
 | `source/mag/` | generated source cells (`birow_r272__NAME.mag`) |
+| `source/lef/`, `source/spice/` | the source library's LEF written by Magic and its schematics |
 | `lib/mag/`, `lib/lef/`, `lib/spice/` | the target library: layout, LEF written by Magic, schematics |
 | `lib/liberty/`, `lib/verilog/` | Liberty at `tt_025C_1v80` and `ss_100C_1v60`, and a Verilog model per cell |
 | `signoff/birow.toml` | the sign-off configuration; `signoff/birow.limits.toml` is the locked specification |
+| `signoff/birow_r272.toml` | the sign-off configuration of the source library, for its drawn checks |
 | `tests/` | pytest: cell invariants (devices, pin tracks, rails) and tests of each part; our own inputs in `tests/cases/`, files from elsewhere in `tests/fixtures/` |
 | `doc/rows.md` | the row templates, the implants and how the placer works |
 | `doc/characterisation.md` | the ngspice bench, the definitions of every table and the index grid |

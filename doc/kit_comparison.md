@@ -8,10 +8,10 @@ The two libraries split the load's energy between rise_power and fall_power diff
 | figure | unit | birow_r333__inv_1 | sky130_fd_sc_hs__inv_1 | ratio |
 |---|---|---:|---:|---:|
 | area | um² | 4.7952 | 4.7952 | 1.000 |
-| cell_rise, A to Y | ns | 0.077562 | 0.06239 | 1.243 |
-| cell_fall, A to Y | ns | 0.052141 | 0.04445 | 1.173 |
-| rise_transition, Y | ns | 0.084554 | 0.06326 | 1.337 |
-| fall_transition, Y | ns | 0.043762 | 0.03585 | 1.221 |
-| rise_power + fall_power, A on Y | pJ | 0.0062286 | 0.01325 | 0.470 |
-| capacitance, A | pF | 0.0025574 | 0.00295 | 0.867 |
+| cell_rise, A to Y | ns | 0.077591 | 0.06239 | 1.244 |
+| cell_fall, A to Y | ns | 0.052198 | 0.04445 | 1.174 |
+| rise_transition, Y | ns | 0.084689 | 0.06326 | 1.339 |
+| fall_transition, Y | ns | 0.0438 | 0.03585 | 1.222 |
+| rise_power + fall_power, A on Y | pJ | 0.0062753 | 0.01325 | 0.474 |
+| capacitance, A | pF | 0.0025687 | 0.00295 | 0.871 |
 | cell_leakage_power | nW | 0.25231 | 0.15632 | 1.614 |

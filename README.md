@@ -19,7 +19,7 @@ The build needs Magic 8.3, ngspice 45, Python 3.11, GNU make and the sky130A kit
 
 ## Source library
 
-The source cells stand for the platform group's own cells, so they must be legal layout as well. `signoff/birow_r272.toml` holds `birow_r272` on 2.72 um rows, with LEF written by Magic as for the target and schematics named `birow_r272__NAME`, and `make check` runs `signoff run signoff/birow_r272.toml --only drc,abutment,lvs,lef,pex`. That run ends in `SIGNOFF PARTIAL` when the five checks pass, and it exits 1 and stops `make check` when any of them fails.
+The source cells stand for the platform group's own cells, so they must be legal layout as well. `signoff/birow_r272.toml` holds `birow_r272` on 2.72 um rows, with LEF written by Magic as for the target and schematics named `birow_r272__NAME`, and `make check` runs `signoff run signoff/birow_r272.toml --only drc,abutment,lvs,lef,pex,rebuilt`. That run ends in `SIGNOFF PARTIAL` when the six checks pass, and it exits 1 and stops `make check` when any of them fails.
 
 The source library's logic, Liberty and routed checks are not run in this release, because it has no Liberty, Verilog or routed block of its own yet. They wait for the next release, when retargeting back onto 2.72 um rows makes `birow_r272` a signed-off library of its own.
 

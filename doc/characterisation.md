@@ -56,15 +56,15 @@ About 8 s of each is the model load.
 
 ## Cross-check
 
-`tests/test_crosscheck.py` runs a hand-written ngspice deck (`tests/cases/inv_1_crosscheck.spice`) on the extracted `inv_1` at `tt_025C_1v80` and slew and load index 2. It measures with ngspice's own `meas` and `op` and shares no code with the characteriser. Its figures against the committed Liberty, from the run of the test at the commit that brought it:
+`tests/test_crosscheck.py` runs a hand-written ngspice deck (`tests/cases/inv_1_crosscheck.spice`) on the extracted `inv_1` at `tt_025C_1v80` and slew and load index 2. It measures with ngspice's own `meas` and `op` and shares no code with the characteriser. Its figures against the committed Liberty, from a run of the deck after the access squares of the pins were added to `inv_1`:
 
 | figure | Liberty | deck | difference | bound |
 |---|---|---|---|---|
-| `cell_fall` | 0.10169 ns | 0.10159 ns | -0.10% | 3% |
-| `cell_rise` | 0.14998 ns | 0.14948 ns | -0.34% | 3% |
-| `rise_transition` | 0.16333 ns | 0.16249 ns | -0.51% | 3% |
-| `rise_capacitance` of A | 2.558 fF | 2.560 fF | +0.08% | 5% |
-| `rise_power` + `fall_power` | 6.183 fJ | 6.258 fJ | +1.21% | 5% |
+| `cell_fall` | 0.10175 ns | 0.10164 ns | -0.10% | 3% |
+| `cell_rise` | 0.15026 ns | 0.14957 ns | -0.46% | 3% |
+| `rise_transition` | 0.16351 ns | 0.16258 ns | -0.57% | 3% |
+| `rise_capacitance` of A | 2.570 fF | 2.572 fF | +0.05% | 5% |
+| `rise_power` + `fall_power` | 6.236 fJ | 6.301 fJ | +1.04% | 5% |
 | leakage, A high | 0.5044 nW | 0.5044 nW | 0.00% | 5% |
 | leakage, A low | 0.2081 pW | 0.2081 pW | 0.00% | 5% |
 

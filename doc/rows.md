@@ -15,7 +15,7 @@ A cell is drawn once from its stick description on the source rows and then plac
 | low-supply strap | none | met2 VDDL, centred at 0.925 um, 0.30 um wide |
 | taps | tapless, `tap_1` within 15 um | tapless, `tap_1` within 15 um |
 
-Each template gives the reason for its rail width, nwell edge and strap in the file itself, and `rows272` also for its implant edge. The rail matches the 0.48 um met1 followpin that the power grid draws over each row. The target's nwell edge sits at half the row, so the n and p devices each get about 0.3 um of the 0.61 um of extra height. The diffusion margin keeps every poly endcap 0.105 um from the row edge, half the poly spacing, for the row that abuts upside down. The strap has not been drawn into any cell yet, because only the shifter carries it.
+Each template gives the reason for its rail width, nwell edge, implant edge and strap in the file itself. The rail matches the 0.48 um met1 followpin that the power grid draws over each row. The target's nwell edge sits at half the row, so the n and p devices each get about 0.3 um of the 0.61 um of extra height. The diffusion margin keeps every poly endcap 0.105 um from the row edge, half the poly spacing, for the row that abuts upside down. The strap has not been drawn into any cell yet, because only the shifter carries it.
 
 ## Implants
 
@@ -39,10 +39,28 @@ The source cells stand for the platform group's own cells, so `signoff/birow_r27
 
 The placer reads the source `.mag` back into a stick model and places it again. Contacts, vias and gates are rigid, and they group into bands along each axis. Every other edge hangs from the nearest band on its own Magic plane at a fixed offset, so enclosures and device sizes never change.
 
-In y the bands are only ever shifted. Bands below the implant edge keep their distance from VGND, bands above it keep their distance from VPWR, and the nwell edge goes to the target's. Shifts never decrease going up, so no spacing or width can shrink. A band that holds a pin moves up to the next y track if its li1 misses every track.
+In y the bands are only ever shifted. Bands below the implant edge keep their distance from VGND, bands above it keep their distance from VPWR, and the nwell edge goes to the target's. Shifts never decrease going up, so no spacing or width can shrink. A band that holds pins moves up to the least shift at which the li1 of each of them crosses a y track. Where a shift within reach centres an access square (below) on the track, that shift is taken instead, since the extra row height leaves room for it.
 
-In x the bands are packed from the left against `rules/sky130.toml`. Each band goes as far left as the width, spacing and cell-edge rules allow against the bands before it, and a band whose pin li1 misses every x track moves right to the next one. The cell width is then rounded up to whole sites. A gap that was already under a rule in the source (a gate's endcap against its own diffusion, say) is never shrunk. The generator uses the same placer, on columns laid out far apart, so the source cells are packed exactly as the target cells are.
+In x the bands are packed from the left against `rules/sky130.toml`. Each band goes as far left as the width, spacing and cell-edge rules allow against the bands before it, and then on to the least place at which the li1 of every pin on it crosses an x track. The cell width is then rounded up to whole sites.
+
+Every pin on a band is checked at the place that the band finally takes, so a pin placed early cannot be moved off its track by a later one. Where no place within two track pitches suits all of them, the placer stops and names the two pins that cannot share the band. A gap that was already under a rule in the source (a gate's endcap against its own diffusion, say) is never shrunk. The generator uses the same placer, on columns laid out far apart, so the source cells are packed exactly as the target cells are.
 
 Rails, their mcons and the rail and well labels are not placed but drawn again from the target template.
+
+## Pins
+
+A router reaches an li1 pin through an mcon, so every signal pin must hold a 0.17 um square centred on a crossing of the template's x and y tracks, wholly inside the pin's li1, and the label sits at that crossing. After packing, the placer takes the crossing whose square already lies on the pin's li1. Failing that, it adds li1 to hold the square, at the crossing that needs the least, provided the new li1 overlaps the pin's own, keeps 0.17 um from every other net (the rails included) and 0.085 um from the cell's sides, and leaves no notch narrower than 0.17 um in the pin's shape. In `birow_r333__inv_1`, for example, the Y column is 0.17 um wide and centred 0.03 um off the 0.72 um x track, so Y holds its square at (0.72, 0.925) um on li1 beside the column. Note that li1 added for a source cell's square is an ordinary wire to the retargeter, so it travels with its band into the target. A pin with no such crossing stops the placer. `pin_problems` in `birow/invariants.py` checks exactly this on every committed cell.
+
+## Threshold-adjust implant
+
+A cell with `pfet_01v8_hvt` devices carries an hvtp band (the `MASKHINTS_HVTP` property) over its whole width, from the nwell edge to 0.19 um below the VPWR edge, half the hvtp spacing. Every hvt cell carries the same band, so hvt cells side by side join into one band, and the bands of the two rows that share a VPWR rail stay 0.38 um apart. A band that reached the rail would meet the flipped row's band corner to corner wherever two hvt cells sit diagonally, which fails hvtp.1 and hvtp.2 (seen in a probe array under signoff's drc). The generator therefore keeps an hvt pfet 0.37 um from the VPWR edge, the gap plus the 0.18 um enclosure, against 0.235 um for other devices. Any gate that is not hvt must stay 0.18 um from the band, so a cell cannot mix standard and hvt pfets side by side, and the placer stops on such a cell.
+
+## What the generator refuses
+
+The generator draws li1 only along each diffusion column and stops on a description that would need more:
+
+- a net on two diffusion columns (the Y of a NAND2 on its pfets and on its nfet stack), which stays two pieces until routes between columns exist;
+- an input whose li1 from its poly contact to its track would come within 0.17 um of another net on the same column;
+- a device narrower than 0.42 um (difftap.2), and a tap whose implant comes within 0.38 um of the implant edge.
 
 Note that Magic 8.3.629 prints "Mask-hint property number of values is not divisible by four" once for each `MASKHINTS_*` property it loads, the kit's own values included when a cell has no `GDS_FILE`. The implants in the GDS that it then writes are the hinted rectangles (read back with KLayout from `build/gds/` after `make`), so we take the message as spurious.

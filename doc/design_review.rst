@@ -179,6 +179,126 @@ exists. Each rule is a requirement on the part when it is built.
        Yosys and the library's Verilog views, and an undecided proof must fail.
      - ``release1:block_equivalence``
 
+Repairs after the first cells
+-----------------------------
+
+The flow was run as a new user would, on descriptions the project had not drawn, on
+source cells saved again by Magic and on bad inputs to every command (issue 8). Each
+failure below is fixed at its cause, and the test named with it fails on the old code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 27 30 22 18
+
+   * - No.
+     - Failing case
+     - Fix
+     - Test or run
+     - State now
+   * - 1
+     - No mcon-sized square fitted inside either pin of ``inv_1`` on a track crossing,
+       and the pin check looked only at the label point.
+     - The placer puts each label at a crossing whose 0.17 um square lies on the pin's
+       li1, adding li1 where the rules leave room. ``pin_problems`` checks the square.
+     - ``tests/test_invariants.py`` (a square one unit short on each side fails),
+       ``tests/test_access.py``, ``tests/test_cells.py`` on both libraries.
+     - Fixed. Every committed cell of both libraries holds its squares.
+   * - 2
+     - An hvt cell failed hvtp.2 against its own flipped copy.
+     - Hvt cells carry an hvtp band over their width, from the nwell edge to 0.19 um
+       below the VPWR edge, and the generator keeps hvt pfets 0.37 um from that edge.
+     - ``tests/test_access.py`` (band and its limits), ``tests/test_generate.py``; a
+       probe of an hvt ``inv_1`` with signoff's drc, abutment, lvs and lef, with a
+       diagonal array of two hvt cells, which a band up to the rail failed.
+     - Fixed for the placer. signoff's abutment judges it once the mux's restoring
+       inverter is in the library (``release1:cell:pmux2i_1``).
+   * - 3
+     - A second pin on a band moved the band and left the first pin off its track.
+     - Every pin of a band is checked at the band's final place; where none suits all of
+       them, the placer names both pins.
+     - ``tests/test_compaction.py``
+     - Fixed.
+   * - 4
+     - The generator drew a NAND2 whose Y was two pieces, clipped an input's poly
+       silently, and took devices under 0.42 um wide.
+     - It stops on a net on two columns, on an input li1 too near another net, and on a
+       W under 0.42 um, naming the net, columns or field.
+     - ``tests/test_generate.py``
+     - Fixed. Routes between columns come with the mux (``release1:cell:pmux2i_1``).
+   * - 5
+     - Commands took bad input, Magic's complaints stayed in its log, and a failing run
+       left the old output in place.
+     - Every command removes its outputs first and writes them only on success;
+       ``abstract`` reads the ``.mag`` and Magic's output; templates, models and Magic's
+       layer names are checked.
+     - ``tests/test_cli.py``, ``tests/test_magic.py``, ``tests/test_template.py``
+     - Fixed. Magic's aliases that name several types and its unique prefixes are still
+       refused (``release1:reader_aliases``).
+   * - 6
+     - The source cells failed nsdm.1, psdm.1, licon.9 and psdm.5a.
+     - One contact in each tap, grown to the minimum tap area; poly contacts placed
+       between the strips; the rows272 implant edge at half the row.
+     - ``signoff run signoff/birow_r272.toml --only drc,abutment,lvs,lef,pex,rebuilt``
+       in ``make check``; ``tests/test_generate.py`` for a two-contact tap.
+     - Fixed.
+   * - 7
+     - An unknown layer let through by ``magfile.read`` passed every test.
+     - The reader's own test names the line of the unknown layer.
+     - ``tests/test_magfile.py``
+     - Fixed. The fault was tried by hand on a scratch copy, where the test failed.
+
+Review of the plan for the central cells and the block
+------------------------------------------------------
+
+These are findings 5 to 9 of "Design review of the first release", section "Review of
+the plan for the central cells and the block". None of the parts they name is built yet,
+so each stands on the pending list until its test or run passes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 30 20 17
+
+   * - No.
+     - Failing case
+     - Fix in the plan
+     - Test or run
+     - Pending row
+   * - 5
+     - The shifter's VDDL island tops out at 1.87 um (1.26 um on rows272), so its p
+       diffusion lies below the implant edge and the placer stops.
+     - An implant exception for a well island, and a met2 strap on rows272 too.
+     - An island pfet below the implant edge on both templates; lvs and abutment of
+       ``lsbuf_lh_1``.
+     - ``release1:cell:lsbuf_lh_1``
+   * - 6
+     - The pass-cell issue, taken in its filed order, could not reach its own done
+       condition.
+     - The repairs above come first, and the mux and the XOR follow as issues of their
+       own, with routes between columns in the mux's.
+     - Every check of ``pmux2i_1`` and ``cplxor2_1``.
+     - ``release1:cell:pmux2i_1``, ``release1:cell:cplxor2_1``
+   * - 7
+     - A region check that let a net cross only from a clamp to a shifter or from
+       ``iso`` to a clamp fails a correct block.
+     - Three legal crossings: a slice output to a clamp's A, a clamp's X to a shifter's
+       A, and ``iso`` to a clamp's ISO. A slice net that reaches a shifter directly fails.
+     - The region check on the routed block, with that wrong net as its failing case.
+     - ``release1:block``, ``release1:block_inserted_buffers``
+   * - 8
+     - Constraining the dual-rail pairs in the equivalence proof lets a block whose A_N
+       is joined to A pass.
+     - No internal net is constrained; the dual-rail Verilog views give x on an illegal
+       pair, and x is a mismatch.
+     - The equivalence proof, with A_N joined to A as its failing case.
+     - ``release1:block_equivalence``
+   * - 9
+     - With ``VDDL_SW`` at 0 V every node collapses to ground, so the isolation bench
+       passes even a clamp powered from ``VDDL_SW``.
+     - While ``VDDL_SW`` is off, the clamp's A is held at half of ``VDDL_AON`` and 1 nA is
+       injected at its output.
+     - Isolation rows, with the clamp on ``VDDL_SW`` as the case that must fail.
+     - ``birow:spec:isolation_output``
+
 Leaving the pending list
 ------------------------
 

@@ -4,10 +4,12 @@ The generator lays the columns out far apart, then hands the result to the place
 template's site and tracks exactly as it packs a retargeted cell.
 """
 
+from dataclasses import dataclass, field
+
 from birow.errors import BirowError
 from birow.magfile import UNIT_UM, Port, Rect
 from birow.place import place
-from birow.sticks import MODELS, PortLabel, Shape, StickCell, planes_of
+from birow.sticks import MODELS, PortLabel, Shape, StickCell, planes_of, roots
 from birow.template import load_toml, to_units
 
 CONTACT = 34            # licon, mcon: 0.17 um
@@ -16,6 +18,8 @@ POLY_TO_PSDM = 22       # licon.9: 0.11 um from a poly contact to p implant
 PSDM_ENCLOSURE = 25     # psdm.5a: the 0.125 um of p implant that Magic grows around p diffusion
 TAP_AREA = 2805         # nsd.10b, psd.10b: 0.07011 um2 of tap diffusion
 DEVICE_WIDTH = 84       # difftap.2: 0.42 um, the least W of a transistor
+RAILS = ("VGND", "VPWR")
+CONTACT_LAYERS = ("ndiffc", "pdiffc", "polycont", "psubdiffcont", "nsubdiffcont", "viali", "via1")
 
 
 def _subtract(rect, cut):
@@ -59,12 +63,6 @@ class Painter:
         self.tiles = kept + [(layer, rect)]
 
 
-def _um(path, table, name, prefix=""):
-    if name not in table:
-        raise BirowError(path, f"missing field '{prefix}{name}'")
-    return to_units(path, prefix + name, table[name])
-
-
 def _stack(path, low, high, pitch, what, from_end=None):
     """Contact centres between low and high: from one end, or centred."""
     if high < low:
@@ -80,258 +78,523 @@ def _stack(path, low, high, pitch, what, from_end=None):
     return [start + k * pitch for k in range(count)]
 
 
-def generate(sticks_path, template, rules, library="birow_r272"):
-    path = sticks_path
+# Description
+
+@dataclass
+class Strip:
+    number: int
+    side: str
+    model: str
+    w: int
+    length: int
+    nodes: list
+    column: int
+
+    @property
+    def columns(self):
+        return range(self.column, self.column + len(self.nodes))
+
+    def net(self, column):
+        return self.nodes[column - self.column]
+
+    def is_gate(self, column):
+        return (column - self.column) % 2 == 1
+
+
+@dataclass
+class Tap:
+    number: int
+    side: str
+    column: int
+    contacts: int
+
+
+@dataclass
+class Input:
+    number: int
+    net: str
+    column: int
+    track: int
+
+
+@dataclass
+class Route:
+    number: int
+    net: str
+    columns: list
+    track: int
+    layer: str
+
+
+@dataclass
+class Description:
+    path: str
+    name: str
+    ports: list
+    directions: dict
+    lef_class: str
+    symmetry: str
+    strips: list = field(default_factory=list)
+    taps: list = field(default_factory=list)
+    inputs: list = field(default_factory=list)
+    routes: list = field(default_factory=list)
+
+    @property
+    def columns(self):
+        used = [c for s in self.strips for c in s.columns] + [t.column for t in self.taps]
+        return 1 + max(used + [i.column for i in self.inputs] + [c for r in self.routes for c in r.columns] + [0])
+
+
+def _table_list(path, data, name):
+    entries = data.get(name, [])
+    if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
+        raise BirowError(path, f"field '{name}' must be a list of tables ([[{name}]])")
+    return entries
+
+
+def _integer(path, entry, name, prefix, default=None, least=0):
+    value = entry.get(name, default)
+    if isinstance(value, bool) or not isinstance(value, int) or value < least:
+        raise BirowError(path, f"field '{prefix}{name}' must be a whole number of {least} or more, not {value!r}")
+    return value
+
+
+def _net(path, entry, name, prefix):
+    value = entry.get(name)
+    if not isinstance(value, str) or not value:
+        raise BirowError(path, f"field '{prefix}{name}' must name a net")
+    return value
+
+
+def load(path):
+    """A stick description, checked and in database units."""
     data = load_toml(path)
     for name in ("name", "ports", "class"):
         if name not in data:
             raise BirowError(path, f"missing field '{name}'")
-    function = data["name"]
-    ports = data["ports"]
-    directions = data.get("pins", {})
-    painter = Painter()
-    height = template.height
-    margin = template.diffusion_margin
-    half = CONTACT // 2
-    diff_end = rules.named("licon.5c")
-    diff_side = rules.named("licon.5a")
-    li_end = rules.named("li.5")
-    li_space = rules.value("spacing", "li", "li")
-    poly_end = rules.named("poly.8")
-    poly_side = rules.named("licon.8")
-    poly_pad_end = rules.named("licon.8a")
-    tap_end = rules.named("licon.7")
-    pitch = CONTACT + rules.value("spacing", "licon", "licon")
-    li_rail_top = half
-    li_floor = li_rail_top + li_space + half + li_end       # lowest contact centre on a signal wire
+    description = Description(str(path), data["name"], list(data["ports"]), dict(data.get("pins", {})),
+                              data["class"], data.get("symmetry", "X Y"))
 
-    strips = data.get("strip", [])
-    taps = data.get("tap", [])
-
-    # an hvt pfet keeps clear of the VPWR edge by the hvtp band's gap and enclosure, so that the rows sharing
-    # the rail never meet hvtp to hvtp
-    hvt_margin = max(margin, rules.named("hvtp.2") // 2 + rules.named("hvtp.3"))
-
-    def strip_margin(strip):
-        return hvt_margin if strip.get("model") == "pfet_01v8_hvt" else margin
-    columns = 1 + max([len(s.get("nodes", [])) for s in strips] + [c.get("column", 0) + 1 for c in taps] + [0])
-    width = LOOSE_PITCH * (columns + 1)
-
-    def column_x(index):
-        return LOOSE_PITCH * (index + 1)
-
-    # wells
-    painter.paint("nwell", Rect(-template.nwell_overhang, template.nwell_edge,
-                                width + template.nwell_overhang, height + template.nwell_overhang))
-    painter.paint("pwell", Rect(0, 0, width, template.nwell_edge))
-
-    # diffusion strips, gates and contacts
-    wires = {}        # (column, net) -> list of (y_low, y_high) that li1 must cover
-    gates = {}        # column -> {net: [(y0, y1)]}
-    for number, strip in enumerate(strips, 1):
+    for number, entry in enumerate(_table_list(path, data, "strip"), 1):
         prefix = f"strip[{number}]."
-        side = strip.get("side")
+        side = entry.get("side")
         if side not in ("n", "p"):
             raise BirowError(path, f"field '{prefix}side' must be n or p")
-        model = strip.get("model")
+        model = entry.get("model")
         if model not in MODELS or (model[0] == "n") != (side == "n"):
             raise BirowError(path, f"field '{prefix}model' {model!r} is not a {side}-side device of the kit")
-        w = _um(path, strip, "w", prefix)
+        for name in ("w", "l"):
+            if name not in entry:
+                raise BirowError(path, f"missing field '{prefix}{name}'")
+        w = to_units(path, prefix + "w", entry["w"])
         if w < DEVICE_WIDTH:
-            raise BirowError(path, f"field '{prefix}w' = {strip['w']} is under the {DEVICE_WIDTH * UNIT_UM:.2f} um "
+            raise BirowError(path, f"field '{prefix}w' = {entry['w']} is under the {DEVICE_WIDTH * UNIT_UM:.2f} um "
                                    "least width of a transistor (difftap.2)")
-        length = _um(path, strip, "l", prefix)
-        nodes = strip.get("nodes", [])
-        if len(nodes) < 3 or len(nodes) % 2 == 0:
+        nodes = entry.get("nodes", [])
+        if not isinstance(nodes, list) or len(nodes) < 3 or len(nodes) % 2 == 0 \
+                or not all(isinstance(node, str) and node for node in nodes):
             raise BirowError(path, f"field '{prefix}nodes' must alternate diffusion and gate nets")
-        edge = strip_margin(strip)
-        y0, y1 = (edge, edge + w) if side == "n" else (height - edge - w, height - edge)
-        diff_layer = "ndiff" if side == "n" else "pdiff"
-        contact_layer = "ndiffc" if side == "n" else "pdiffc"
-        rail = "VGND" if side == "n" else "VPWR"
-        x0 = column_x(0) - half - diff_side
-        x1 = column_x(len(nodes) - 1) + half + diff_side
-        painter.paint(diff_layer, Rect(x0, y0, x1, y1))
-        for index, net in enumerate(nodes):
-            x = column_x(index)
-            if index % 2:
-                painter.paint(MODELS[model], Rect(x - length // 2, y0, x + length // 2, y1))
-                gates.setdefault(index, {}).setdefault(net, []).append((y0, y1))
-                continue
-            low, high = y0 + diff_end + half, y1 - diff_end - half
-            if net == rail:
-                centres = _stack(path, low, high, pitch, f"{prefix}nodes {net}", "low" if side == "n" else "high")
-                reach = (0, centres[-1] + half + li_end) if side == "n" else (centres[0] - half - li_end, height)
-            elif net in ("VGND", "VPWR"):
-                raise BirowError(path, f"{net} on the {side} strip is not supported")
-            else:
-                if side == "n":
-                    low = max(low, li_floor)
+        description.strips.append(Strip(number, side, model, w, to_units(path, prefix + "l", entry["l"]), nodes,
+                                        _integer(path, entry, "column", prefix, 0)))
+
+    for number, entry in enumerate(_table_list(path, data, "tap"), 1):
+        prefix = f"tap[{number}]."
+        side = entry.get("side")
+        if side not in ("n", "p"):
+            raise BirowError(path, f"field '{prefix}side' must be n or p")
+        description.taps.append(Tap(number, side, _integer(path, entry, "column", prefix, 0),
+                                    _integer(path, entry, "contacts", prefix, 1, least=1)))
+
+    for number, entry in enumerate(_table_list(path, data, "input"), 1):
+        prefix = f"input[{number}]."
+        description.inputs.append(Input(number, _net(path, entry, "net", prefix),
+                                        _integer(path, entry, "column", prefix, 0),
+                                        _integer(path, entry, "track", prefix, 0)))
+
+    for number, entry in enumerate(_table_list(path, data, "route"), 1):
+        prefix = f"route[{number}]."
+        columns = entry.get("columns")
+        if (not isinstance(columns, list) or len(columns) < 2 or len(set(columns)) != len(columns)
+                or not all(isinstance(c, int) and not isinstance(c, bool) and c >= 0 for c in columns)):
+            raise BirowError(path, f"field '{prefix}columns' must list two or more different columns")
+        layer = entry.get("layer", "li1")
+        if layer not in ("li1", "met1"):
+            raise BirowError(path, f"field '{prefix}layer' must be li1 or met1, not {layer!r}")
+        description.routes.append(Route(number, _net(path, entry, "net", prefix), sorted(columns),
+                                        _integer(path, entry, "track", prefix), layer))
+
+    # strips of one side keep to columns of their own
+    for side in ("n", "p"):
+        taken = {}
+        for strip in (s for s in description.strips if s.side == side):
+            for column in strip.columns:
+                if column in taken:
+                    raise BirowError(path, f"strip[{strip.number}] and strip[{taken[column]}] share column {column} "
+                                           f"on the {side} side")
+                taken[column] = strip.number
+    return description
+
+
+# Drawing
+
+class Drawing:
+    """One drawing step per layer group, in the order the painter needs them."""
+
+    def __init__(self, description, template, rules):
+        self.d = description
+        self.path = description.path
+        self.template = template
+        self.rules = rules
+        self.painter = Painter()
+        self.height = template.height
+        self.margin = template.diffusion_margin
+        self.half = CONTACT // 2
+        self.li_end = rules.named("li.5")
+        self.li_space = rules.value("spacing", "li", "li")
+        self.pitch = CONTACT + rules.value("spacing", "licon", "licon")
+        self.width = LOOSE_PITCH * (description.columns + 1)
+        # hvt and lvt devices keep clear of their rail by their band's gap and enclosure, so that the rows sharing
+        # the rail never meet band to band
+        self.threshold_margins = {"pfet_01v8_hvt": max(self.margin, rules.named("hvtp.2") // 2 + rules.named("hvtp.3")),
+                                  "nfet_01v8_lvt": max(self.margin, rules.named("lvtn.2") // 2 + rules.named("lvtn.4b"))}
+        self.wires = {}          # (column, net) -> li1 spans (y_low, y_high) along the column
+        self.gates = {}          # column -> {net: [(y0, y1)]}
+        self.joins = []          # (net, [columns]) that one piece of metal or poly joins
+        self.pins = []           # (net, x, y)
+        self.pads = {}           # (column, net) -> y of a poly contact on that column
+        self.bars = {}           # (column, net) -> gate columns that a contact's poly bar reaches
+
+    def x(self, column):
+        return LOOSE_PITCH * (column + 1)
+
+    def strip_margin(self, strip):
+        return self.threshold_margins.get(strip.model, self.margin)
+
+    def track_y(self, track):
+        return self.template.tracks_y.offset + self.template.tracks_y.pitch * track
+
+    # wells
+
+    def wells(self):
+        t = self.template
+        self.painter.paint("nwell", Rect(-t.nwell_overhang, t.nwell_edge, self.width + t.nwell_overhang,
+                                         self.height + t.nwell_overhang))
+        self.painter.paint("pwell", Rect(0, 0, self.width, t.nwell_edge))
+
+    # diffusion strips, gates and contacts
+
+    def strips(self):
+        rules, half = self.rules, self.half
+        diff_end = rules.named("licon.5c")
+        diff_side = rules.named("licon.5a")
+        li_floor = half + self.li_space + half + self.li_end       # lowest contact centre on a signal wire
+        for strip in self.d.strips:
+            prefix = f"strip[{strip.number}]."
+            edge = self.strip_margin(strip)
+            side = strip.side
+            y0, y1 = (edge, edge + strip.w) if side == "n" else (self.height - edge - strip.w, self.height - edge)
+            diff_layer, contact_layer, rail = ("ndiff", "ndiffc", "VGND") if side == "n" else ("pdiff", "pdiffc", "VPWR")
+            self.painter.paint(diff_layer, Rect(self.x(strip.columns[0]) - half - diff_side, y0,
+                                                self.x(strip.columns[-1]) + half + diff_side, y1))
+            for column in strip.columns:
+                x, net = self.x(column), strip.net(column)
+                if strip.is_gate(column):
+                    self.painter.paint(MODELS[strip.model], Rect(x - strip.length // 2, y0, x + strip.length // 2, y1))
+                    self.gates.setdefault(column, {}).setdefault(net, []).append((y0, y1, strip.length))
+                    continue
+                low, high = y0 + diff_end + half, y1 - diff_end - half
+                if net == rail:
+                    centres = _stack(self.path, low, high, self.pitch, f"{prefix}nodes {net}",
+                                     "low" if side == "n" else "high")
+                    reach = (0, centres[-1] + half + self.li_end) if side == "n" else \
+                        (centres[0] - half - self.li_end, self.height)
+                elif net in RAILS:
+                    raise BirowError(self.path, f"{net} on the {side} strip is not supported")
                 else:
-                    high = min(high, height - li_floor)
-                centres = _stack(path, low, high, pitch, f"{prefix}nodes {net}")
-                reach = (centres[0] - half - li_end, centres[-1] + half + li_end)
-            for c in centres:
-                painter.paint(contact_layer, Rect(x - half, c - half, x + half, c + half))
-            wires.setdefault((index, net), []).append(reach)
+                    if side == "n":
+                        low = max(low, li_floor)
+                    else:
+                        high = min(high, self.height - li_floor)
+                    centres = _stack(self.path, low, high, self.pitch, f"{prefix}nodes {net}")
+                    reach = (centres[0] - half - self.li_end, centres[-1] + half + self.li_end)
+                for c in centres:
+                    self.painter.paint(contact_layer, Rect(x - half, c - half, x + half, c + half))
+                self.wires.setdefault((column, net), []).append(reach)
 
     # taps: a contact stack on its own diffusion, wired to its rail; the diffusion keeps clear of the
     # implant stripe along the rail, which takes the other implant
-    tap_enclosure = rules.named("nsd.5b")
-    implant_space = rules.value("spacing", "implant", "implant")
-    tap_margin = implant_space // 2 + tap_enclosure
-    for number, tap in enumerate(taps, 1):
-        prefix = f"tap[{number}]."
-        side = tap.get("side")
-        if side not in ("n", "p"):
-            raise BirowError(path, f"field '{prefix}side' must be n or p")
-        count = tap.get("contacts", 1)
-        index = tap.get("column", 0)
-        x = column_x(index)
-        if side == "n":
-            first = tap_margin + tap_end + half
-            centres = [first + k * pitch for k in range(count)]
-            layer, cut, reach = "psubdiff", "psubdiffcont", (0, centres[-1] + half + li_end)
-            net = "VGND"
-        else:
-            last = height - tap_margin - tap_end - half
-            centres = [last - k * pitch for k in reversed(range(count))]
-            layer, cut, reach = "nsubdiff", "nsubdiffcont", (centres[0] - half - li_end, height)
-            net = "VPWR"
-        diffusion = Rect(x - half, centres[0] - half - tap_end, x + half, centres[-1] + half + tap_end)
 
-        # a one-contact tap is short of the minimum area, so it grows away from its rail
-        short = max(0, -(-TAP_AREA // diffusion.width) - diffusion.height)
-        if side == "n":
-            diffusion = Rect(diffusion.x0, diffusion.y0, diffusion.x1, diffusion.y1 + short)
-        else:
-            diffusion = Rect(diffusion.x0, diffusion.y0 - short, diffusion.x1, diffusion.y1)
+    def taps(self):
+        rules, half, template = self.rules, self.half, self.template
+        tap_end = rules.named("licon.7")
+        tap_enclosure = rules.named("nsd.5b")
+        implant_space = rules.value("spacing", "implant", "implant")
+        tap_margin = implant_space // 2 + tap_enclosure
+        for tap in self.d.taps:
+            prefix = f"tap[{tap.number}]."
+            x = self.x(tap.column)
+            if tap.side == "n":
+                first = tap_margin + tap_end + half
+                centres = [first + k * self.pitch for k in range(tap.contacts)]
+                layer, cut, reach, net = "psubdiff", "psubdiffcont", (0, centres[-1] + half + self.li_end), "VGND"
+            else:
+                last = self.height - tap_margin - tap_end - half
+                centres = [last - k * self.pitch for k in reversed(range(tap.contacts))]
+                layer, cut, reach, net = "nsubdiff", "nsubdiffcont", (centres[0] - half - self.li_end, self.height), "VPWR"
+            diffusion = Rect(x - half, centres[0] - half - tap_end, x + half, centres[-1] + half + tap_end)
 
-        # the neighbour's like implant reaches the implant edge, so the tap's own stays the implant spacing short of it
-        if side == "n":
-            clear = template.implant_edge - diffusion.y1 - tap_enclosure
-        else:
-            clear = diffusion.y0 - tap_enclosure - template.implant_edge
-        if clear < implant_space:
-            raise BirowError(path, f"{count} contacts in {prefix[:-1]} bring its implant within "
-                                   f"{implant_space * UNIT_UM:.2f} um of the implant edge")
-        painter.paint(layer, diffusion)
-        for c in centres:
-            painter.paint(cut, Rect(x - half, c - half, x + half, c + half))
-        wires.setdefault((index, net), []).append(reach)
+            # a one-contact tap is short of the minimum area, so it grows away from its rail
+            short = max(0, -(-TAP_AREA // diffusion.width) - diffusion.height)
+            if tap.side == "n":
+                diffusion = Rect(diffusion.x0, diffusion.y0, diffusion.x1, diffusion.y1 + short)
+                clear = template.implant_edge - diffusion.y1 - tap_enclosure
+            else:
+                diffusion = Rect(diffusion.x0, diffusion.y0 - short, diffusion.x1, diffusion.y1)
+                clear = diffusion.y0 - tap_enclosure - template.implant_edge
 
-    # input contacts: between the strips and clear of the p implant, on their y track where that allows
-    inputs = data.get("input", [])
-    n_top = max([margin + to_units(path, "w", s["w"]) for s in strips if s["side"] == "n"], default=0)
-    p_bottom = min([height - strip_margin(s) - to_units(path, "w", s["w"]) for s in strips if s["side"] == "p"],
-                   default=height)
-    lowest = n_top + rules.value("spacing", "polylicon", "diff") + half
-    highest = min(template.implant_edge - POLY_TO_PSDM, p_bottom - PSDM_ENCLOSURE - POLY_TO_PSDM) - half
-    if inputs and lowest > highest:
-        raise BirowError(path, "no room for a poly contact between the n and p strips")
-    contact_y = {}
-    for number, entry in enumerate(inputs, 1):
-        track = template.tracks_y.offset + template.tracks_y.pitch * entry.get("track", 0)
-        contact_y[number] = (track, min(max(track, lowest), highest))
+            # the neighbour's like implant reaches the implant edge, so the tap's own stays the spacing short of it
+            if clear < implant_space:
+                raise BirowError(self.path, f"{tap.contacts} contacts in {prefix[:-1]} bring its implant within "
+                                            f"{implant_space * UNIT_UM:.2f} um of the implant edge")
+            self.painter.paint(layer, diffusion)
+            for c in centres:
+                self.painter.paint(cut, Rect(x - half, c - half, x + half, c + half))
+            self.wires.setdefault((tap.column, net), []).append(reach)
 
-    # poly: one line per gate net and column, capped past the outermost diffusion
-    for index, nets in gates.items():
-        x = column_x(index)
-        for net, spans in nets.items():
-            length = None
-            for strip in strips:
-                nodes = strip["nodes"]
-                if index < len(nodes) and nodes[index] == net:
-                    length = to_units(path, "l", strip["l"])
-            low = min(y0 for y0, _ in spans) - poly_end
-            high = max(y1 for _, y1 in spans) + poly_end
-            for number, entry in enumerate(inputs, 1):
-                if entry.get("net") == net:
-                    centre = contact_y[number][1]
-                    low = min(low, centre - half - poly_pad_end)
-                    high = max(high, centre + half + poly_pad_end)
-            painter.paint("poly", Rect(x - length // 2, low, x + length // 2, high), under=True)
+    # poly contacts sit between the strips, clear of the p implant, on their y track where that allows
 
-    # inputs: a poly contact with a bar back to the gate, and li1 over the contact and the track
-    pins = []
-    for number, entry in enumerate(inputs, 1):
-        prefix = f"input[{number}]."
-        net = entry.get("net")
-        columns_of_net = [i for i, nets in gates.items() if net in nets]
-        if not columns_of_net:
-            raise BirowError(path, f"field '{prefix}net' {net!r} drives no gate")
-        x = column_x(entry.get("column", 0))
-        track, y = contact_y[number]
-        pad = Rect(x - half - poly_side, y - half - poly_pad_end, x + half + poly_side, y + half + poly_pad_end)
-        for gate_column in columns_of_net:
-            gx = column_x(gate_column)
-            painter.paint("poly", Rect(min(pad.x0, gx), pad.y0, max(pad.x1, gx), pad.y1), under=True)
-        painter.paint("polycont", Rect(x - half, y - half, x + half, y + half))
-        reach = (min(y, track) - half, max(y, track) + half)
-        for (index, other), spans in wires.items():
-            if index == entry.get("column", 0) and other != net:
-                for low, high in spans:
-                    if reach[0] < high + li_space and low < reach[1] + li_space:
-                        raise BirowError(path, f"field '{prefix}track' brings the li1 of {net} within "
-                                               f"{li_space * UNIT_UM:.2f} um of {other} on column {index}")
-        painter.paint("locali", Rect(x - half - li_end, reach[0], x + half + li_end, reach[1]), under=True)
-        pins.append((net, x, track))
+    def contact_range(self):
+        rules, height, half = self.rules, self.height, self.half
+        n_top = max([self.strip_margin(s) + s.w for s in self.d.strips if s.side == "n"], default=0)
+        p_bottom = min([height - self.strip_margin(s) - s.w for s in self.d.strips if s.side == "p"], default=height)
+        lowest = n_top + rules.value("spacing", "polylicon", "diff") + half
+        highest = min(self.template.implant_edge - POLY_TO_PSDM, p_bottom - PSDM_ENCLOSURE - POLY_TO_PSDM) - half
+        if (self.d.inputs or self.d.routes) and lowest > highest:
+            raise BirowError(self.path, "no room for a poly contact between the n and p strips")
+        return lowest, highest
 
-    # li1 runs only along a column, so a net on two columns would stay two pieces
-    columns_of = {}
-    for index, net in wires:
-        if net not in ("VGND", "VPWR"):
-            columns_of.setdefault(net, []).append(index)
-    for net, found in columns_of.items():
-        if len(found) > 1:
-            raise BirowError(path, f"net {net} is on columns {' and '.join(map(str, sorted(found)))}, and the "
-                                   "generator draws no li1 between columns")
+    def beside(self, column, net):
+        """Gate columns of net next to column."""
+        return [c for c in (column - 1, column + 1) if net in self.gates.get(c, {})]
 
-    # li1 on every diffusion column: one wire per net, joined across strips
-    for (index, net), spans in sorted(wires.items()):
-        x = column_x(index)
-        low = min(a for a, _ in spans)
-        high = max(b for _, b in spans)
-        painter.paint("locali", Rect(x - half, low, x + half, high), under=True)
-        if net in ports and net not in ("VGND", "VPWR"):
-            middle = template.tracks_y.nearest((low + high) // 2)
-            pins.append((net, x, middle))
+    def gate_contacts(self):
+        """A poly contact for every input, and for every route that ends on a gate or beside one. A contact beside
+        its gate sits over the neighbouring diffusion column, between the strips, with a poly bar to the gate."""
+        lowest, highest = self.contact_range()
+        for entry in self.d.inputs:
+            track = self.track_y(entry.track)
+            self.pads[entry.column, entry.net] = min(max(track, lowest), highest)
+            self.bars[entry.column, entry.net] = self.beside(entry.column, entry.net) + \
+                [entry.column] * (entry.net in self.gates.get(entry.column, {}))
+        for route in self.d.routes:
+            track = self.track_y(route.track)
+            for column in route.columns:
+                if (column, route.net) in self.pads or (column, route.net) in self.wires:
+                    continue
+                if route.net in self.gates.get(column, {}):
+                    self.pads[column, route.net] = min(max(track, lowest), highest)
+                elif self.beside(column, route.net):
+                    self.pads[column, route.net] = min(max(track, lowest), highest)
+                    self.bars[column, route.net] = self.beside(column, route.net)
+
+    # poly: one line per gate net and column, capped past the outermost diffusion and out to its contacts
+
+    def poly_span(self, column, net):
+        spans = self.gates[column][net]
+        poly_end = self.rules.named("poly.8")
+        poly_pad_end = self.rules.named("licon.8a")
+        low = min(y0 for y0, _, _ in spans) - poly_end
+        high = max(y1 for _, y1, _ in spans) + poly_end
+        for (pad_column, pad_net), centre in self.pads.items():
+            if pad_net == net and (pad_column == column or column in self.bars.get((pad_column, pad_net), [])):
+                low = min(low, centre - self.half - poly_pad_end)
+                high = max(high, centre + self.half + poly_pad_end)
+        return low, high
+
+    def poly(self):
+        for column, nets in self.gates.items():
+            x = self.x(column)
+            for net, spans in nets.items():
+                if len({s[2] for s in spans}) > 1:
+                    raise BirowError(self.path, f"the gates of {net} on column {column} differ in length")
+                length = spans[0][2]
+                low, high = self.poly_span(column, net)
+                self.painter.paint("poly", Rect(x - length // 2, low, x + length // 2, high), under=True)
+
+    # inputs and route ends on gates: a poly contact with a bar back to the gates, and li1 over it
+
+    def contacts(self):
+        half = self.half
+        poly_side = self.rules.named("licon.8")
+        poly_pad_end = self.rules.named("licon.8a")
+        bars, tracks = self.bars, {}
+        for entry in self.d.inputs:
+            tracks[entry.column, entry.net] = self.track_y(entry.track)
+            if not bars[entry.column, entry.net]:
+                raise BirowError(self.path, f"field 'input[{entry.number}].net' {entry.net!r} has no gate on or "
+                                            f"beside column {entry.column}")
+        for (column, net), y in self.pads.items():
+            x = self.x(column)
+            pad = Rect(x - half - poly_side, y - half - poly_pad_end, x + half + poly_side, y + half + poly_pad_end)
+            if not [c for c in bars.get((column, net), []) if c != column]:
+                self.painter.paint("poly", pad, under=True)
+            for gate_column in bars.get((column, net), []):
+                if gate_column == column:
+                    continue
+                gx = self.x(gate_column)
+                for other, nets in self.gates.items():
+                    if not min(column, gate_column) < other < max(column, gate_column):
+                        continue
+                    if any(n != net and self.poly_span(other, n)[0] <= y <= self.poly_span(other, n)[1] for n in nets):
+                        raise BirowError(self.path, f"the poly from {net}'s contact on column {column} to its gate on "
+                                                    f"column {gate_column} would cross the gate on column {other}; "
+                                                    "join them with a route")
+                self.painter.paint("poly", Rect(min(pad.x0, gx), pad.y0, max(pad.x1, gx), pad.y1), under=True)
+                self.joins.append((net, [column, gate_column]))
+            # an input's pad reaches over its track, where its label goes
+            track = tracks.get((column, net), y)
+            self.painter.paint("polycont", Rect(x - half, y - half, x + half, y + half))
+            self.painter.paint("locali", Rect(x - half - self.li_end, min(y, track) - half, x + half + self.li_end,
+                                              max(y, track) + half), under=True)
+            self.wires.setdefault((column, net), []).append((min(y, track) - half, max(y, track) + half))
+            if (column, net) in tracks:
+                self.pins.append((net, x, track))
+
+    # routes: li1 or met1 along a y track, with the li1 of each column it joins reaching up or down to it
+
+    def routes(self):
+        half = self.half
+        m1_side = self.rules.named("m1.4")
+        m1_end = self.rules.named("m1.5")
+        metal = []
+        for route in self.d.routes:
+            prefix = f"route[{route.number}]."
+            y = self.track_y(route.track)
+            for column in route.columns:
+                if (column, route.net) not in self.wires:
+                    raise BirowError(self.path, f"field '{prefix}columns': column {column} holds no diffusion, "
+                                                f"gate or contact of {route.net}")
+                self.wires[column, route.net].append((y - half, y + half))
+            x0, x1 = self.x(route.columns[0]), self.x(route.columns[-1])
+            if route.layer == "li1":
+                self.painter.paint("locali", Rect(x0 - half, y - half, x1 + half, y + half), under=True)
+                self.crossings(route, y)
+            else:
+                # a bar of the least met1 width, with a landing on each mcon
+                body = self.rules.value("width", "m1") // 2
+                rects = [Rect(x0, y - body, x1, y + body)]
+                rects += [Rect(self.x(c) - half - m1_end, y - half - m1_side, self.x(c) + half + m1_end,
+                               y + half + m1_side) for c in route.columns]
+                space = self.rules.value("spacing", "m1", "m1")
+                for other, found in metal:
+                    if any(a.y0 < b.y1 + space and b.y0 < a.y1 + space and a.x0 < b.x1 + space and b.x0 < a.x1 + space
+                           for a in rects for b in found):
+                        raise BirowError(self.path, f"{prefix[:-1]} of {route.net} runs into the met1 route of {other}")
+                rail = self.template.rail_width // 2 + space
+                if min(r.y0 for r in rects) < rail or max(r.y1 for r in rects) > self.height - rail:
+                    raise BirowError(self.path, f"field '{prefix}track' puts the met1 of {route.net} on a rail")
+                metal.append((route.net, rects))
+                for rect in rects:
+                    self.painter.paint("metal1", rect, under=True)
+                for column in route.columns:
+                    x = self.x(column)
+                    self.painter.paint("viali", Rect(x - half, y - half, x + half, y + half))
+            self.joins.append((route.net, route.columns))
+
+    def crossings(self, route, y):
+        """An li1 route must keep clear of other nets' li1 on every column that it passes."""
+        half = self.half
+        for (column, net), spans in self.wires.items():
+            if net == route.net or not route.columns[0] <= column <= route.columns[-1]:
+                continue
+            for low, high in spans:
+                if y - half < high + self.li_space and low < y + half + self.li_space:
+                    raise BirowError(self.path, f"the li1 route[{route.number}] of {route.net} would cross {net} on "
+                                                f"column {column}; a met1 route can")
+
+    # li1 on every column: one wire per net, from its lowest to its highest reach
+
+    def column_wires(self):
+        half = self.half
+        by_column = {}
+        for (column, net), spans in self.wires.items():
+            by_column.setdefault(column, []).append((min(a for a, _ in spans), max(b for _, b in spans), net))
+        for column, runs in by_column.items():
+            runs.sort()
+            for (low, high, net), (next_low, _, other) in zip(runs, runs[1:]):
+                if next_low < high + self.li_space:
+                    raise BirowError(self.path, f"the li1 of {net} and {other} on column {column} come within "
+                                                f"{self.li_space * UNIT_UM:.2f} um of each other")
+        for (column, net), spans in sorted(self.wires.items()):
+            x = self.x(column)
+            low = min(a for a, _ in spans)
+            high = max(b for _, b in spans)
+            self.painter.paint("locali", Rect(x - half, low, x + half, high), under=True)
+            if net in self.d.ports and net not in RAILS and not any(p[0] == net for p in self.pins):
+                self.pins.append((net, x, self.template.tracks_y.nearest((low + high) // 2)))
+
+    def connected(self):
+        """Every net but the rails must be one piece: its columns joined by the li1 along each column, by routes
+        and by poly from an input's contact."""
+        for net in sorted({net for _, net in self.wires} - set(RAILS)):
+            columns = sorted({column for column, other in self.wires if other == net}
+                             | {column for column, nets in self.gates.items() if net in nets})
+            joins = [group for other, group in self.joins if other == net]
+            found = roots(len(columns), lambda i, j: any(columns[i] in g and columns[j] in g for g in joins))
+            if len(set(found)) > 1:
+                pieces = {}
+                for column, root in zip(columns, found):
+                    pieces.setdefault(root, []).append(str(column))
+                raise BirowError(self.path, f"net {net} is in pieces on columns "
+                                            f"{' | '.join(' '.join(p) for p in pieces.values())}; join them with a route")
 
     # the stick cell that the placer packs
-    order = {name: number for number, name in enumerate(ports, 1)}
-    port_map = {}
-    for name in ports:
-        if name in ("VGND", "VNB"):
-            port_map[name] = Port(order[name], "nsew", "ground", "bidirectional")
-        elif name in ("VPWR", "VPB"):
-            port_map[name] = Port(order[name], "nsew", "power", "bidirectional")
-        else:
-            direction = directions.get(name)
-            if direction not in ("input", "output"):
-                raise BirowError(path, f"pin {name} needs a direction (input or output) under [pins]")
-            port_map[name] = Port(order[name], "nsew", "signal", direction)
-    labels = []
-    for net, x, y in pins:
-        if net not in port_map:
-            continue
-        labels.append(PortLabel(net, "locali", x, y, port_map[net]))
-    missing = [n for n in ports if n not in ("VGND", "VPWR", "VPB", "VNB") and n not in {p.name for p in labels}]
-    if missing:
-        raise BirowError(path, f"ports {', '.join(missing)} reach no li1")
 
-    shapes = []
-    for layer, rect in painter.tiles:
-        if layer in ("nwell", "pwell"):
-            role = "well"
-        elif layer in MODELS.values():
-            role = "device"
-        elif layer in ("ndiffc", "pdiffc", "polycont", "psubdiffcont", "nsubdiffcont", "viali", "via1"):
-            role = "contact"
-        else:
-            role = "wire"
-        shapes.append(Shape(layer, rect, role))
-    cell = StickCell(
-        name=f"{library}__{function}", width=width, height=height, shapes=shapes, devices=[], strips=[],
-        pins=labels, ports=port_map, lef_class=data["class"], lef_symmetry=data.get("symmetry", "X Y"),
-        site=template.site)
-    return place(cell, template, template, rules, path)
+    def cell(self, library):
+        d = self.d
+        order = {name: number for number, name in enumerate(d.ports, 1)}
+        port_map = {}
+        for name in d.ports:
+            if name in ("VGND", "VNB"):
+                port_map[name] = Port(order[name], "nsew", "ground", "bidirectional")
+            elif name in ("VPWR", "VPB"):
+                port_map[name] = Port(order[name], "nsew", "power", "bidirectional")
+            else:
+                direction = d.directions.get(name)
+                if direction not in ("input", "output"):
+                    raise BirowError(self.path, f"pin {name} needs a direction (input or output) under [pins]")
+                port_map[name] = Port(order[name], "nsew", "signal", direction)
+        labels = [PortLabel(net, "locali", x, y, port_map[net]) for net, x, y in self.pins if net in port_map]
+        missing = [n for n in d.ports if n not in ("VGND", "VPWR", "VPB", "VNB") and n not in {p.name for p in labels}]
+        if missing:
+            raise BirowError(self.path, f"ports {', '.join(missing)} reach no li1")
+
+        shapes = []
+        for layer, rect in self.painter.tiles:
+            if layer in ("nwell", "pwell"):
+                role = "well"
+            elif layer in MODELS.values():
+                role = "device"
+            elif layer in CONTACT_LAYERS:
+                role = "contact"
+            else:
+                role = "wire"
+            shapes.append(Shape(layer, rect, role))
+        return StickCell(name=f"{library}__{d.name}", width=self.width, height=self.height, shapes=shapes, devices=[],
+                         strips=[], pins=labels, ports=port_map, lef_class=d.lef_class, lef_symmetry=d.symmetry,
+                         site=self.template.site)
+
+
+def generate(sticks_path, template, rules, library="birow_r272"):
+    description = load(sticks_path)
+    drawing = Drawing(description, template, rules)
+    drawing.wells()
+    drawing.strips()
+    drawing.taps()
+    drawing.gate_contacts()
+    drawing.poly()
+    drawing.contacts()
+    drawing.routes()
+    drawing.connected()
+    drawing.column_wires()
+    return place(drawing.cell(library), template, template, rules, sticks_path)

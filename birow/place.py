@@ -14,6 +14,7 @@ from birow.magfile import UNIT_UM, Label, MagFile, Port, Rect
 from birow.sticks import PLANES, RULE_LAYERS, Shape, bounding, planes_of, roots
 
 ALL_PLANES = frozenset(PLANES)
+DEVICES = ("nmos", "nmoslvt", "pmos", "pmoshvt", "pmoslvt")
 ACCESS = 34             # a router's mcon on li1, 0.17 um
 LI = frozenset({"locali"})
 # a well island hangs from the taps and devices inside it; only the template's nwell edge is a landmark
@@ -417,8 +418,7 @@ def place(cell, source, target, rules, path):
         points[pin.name] = (x, y)
         after += [Shape("locali", rect, "wire") for rect in added]
     implant = (rules.named("nsd.5b"), rules.value("spacing", "implant", "implant") // 2)
-    hvt = (rules.named("hvtp.2"), rules.named("hvtp.3"), rules.named("hvtp.4"))
-    return draw(cell, after, points, width, target, implant, hvt, path)
+    return draw(cell, after, points, width, target, implant, rules, path)
 
 
 def implant_hints(shapes, width, template, enclosure, stripe):
@@ -447,29 +447,57 @@ def implant_hints(shapes, width, template, enclosure, stripe):
     return hints
 
 
-def hvtp_hints(shapes, width, template, spacing, enclosure, clearance, path):
-    """Threshold-adjust mask of a cell with hvt pfets: the whole width, from the nwell edge to half the hvtp spacing
-    below the VPWR edge. Every hvt cell carries the same band, so hvt cells side by side join into one band, and
-    bands of the two rows that share a VPWR rail stay the full spacing apart. A band that reached the rail would
-    meet the flipped row's band corner to corner wherever two hvt cells sit diagonally, which fails hvtp.1 and
-    hvtp.2, so the hvt gates must keep the spacing and enclosure clear of the VPWR edge."""
-    gates = [s.rect for s in shapes if s.layer == "pmoshvt"]
-    if not gates:
-        return []
-    hint = Rect(0, template.nwell_edge, width, template.height - spacing // 2)
+def threshold_hints(shapes, width, gates_layer, bottom, top, spacing, enclosure, clearance, path, mask):
+    """Threshold-adjust masks over one kind of gate: each group of those gates gets one band, between heights that
+    the template fixes. A band stops half the mask's spacing short of the row edge, so that the bands of two rows
+    that share a rail stay the spacing apart; a band up to the rail would meet the flipped row's band corner to
+    corner wherever two such cells sit diagonally. A band's side within the spacing of the cell's side is drawn out
+    to it, so cells side by side either join their bands, which all span the same heights, or keep them the
+    spacing apart."""
+    gates = sorted((s.rect for s in shapes if s.layer == gates_layer), key=lambda r: r.x0)
+    groups = []
     for gate in gates:
-        if gate.y0 - enclosure < hint.y0 or gate.y1 + enclosure > hint.y1:
-            raise BirowError(path, f"the hvt gate at ({gate.x0 * UNIT_UM:.3f}, {gate.y0 * UNIT_UM:.3f}) um must lie "
-                                   f"{enclosure * UNIT_UM:.2f} um inside the hvtp band from the nwell edge to "
-                                   f"{(template.height - hint.y1) * UNIT_UM:.2f} um below the VPWR edge")
-    for other in (s.rect for s in shapes if s.layer in ("pmos", "pmoslvt", "nmos", "nmoslvt")):
-        if closer(hint, other, clearance):
-            raise BirowError(path, f"the gate at x = {other.x0 * UNIT_UM:.3f} um is not hvt and lies within "
-                                   f"{clearance * UNIT_UM:.2f} um of the hvtp that the cell's hvt pfets need")
-    return [hint]
+        if groups and gate.x0 - enclosure < groups[-1][-1].x1 + enclosure + spacing:
+            groups[-1].append(gate)
+        else:
+            groups.append([gate])
+    others = [s.rect for s in shapes if s.layer in DEVICES and s.layer != gates_layer]
+    hints = []
+    for group in groups:
+        low = min(g.x0 for g in group) - enclosure
+        high = max(g.x1 for g in group) + enclosure
+        hint = Rect(0 if low < spacing else low, bottom, width if high > width - spacing else high, top)
+        for gate in group:
+            if gate.y0 - enclosure < bottom or gate.y1 + enclosure > top:
+                raise BirowError(path, f"the gate at ({gate.x0 * UNIT_UM:.3f}, {gate.y0 * UNIT_UM:.3f}) um must lie "
+                                       f"{enclosure * UNIT_UM:.2f} um inside the {mask} band from "
+                                       f"{bottom * UNIT_UM:.3f} to {top * UNIT_UM:.3f} um")
+        for other in others:
+            if closer(hint, other, clearance):
+                raise BirowError(path, f"the gate at ({other.x0 * UNIT_UM:.3f}, {other.y0 * UNIT_UM:.3f}) um lies within "
+                                       f"{clearance * UNIT_UM:.2f} um of the {mask} band that its neighbours need")
+        hints.append(hint)
+    return hints
 
 
-def draw(cell, shapes, points, width, template, implant, hvt, path):
+def hvtp_hints(shapes, width, template, rules, path):
+    """hvtp over the hvt pfets, from half the hvtp spacing above the nwell edge (so that it keeps the lvtn spacing
+    from any lvtn band below) to half the spacing below the VPWR edge."""
+    spacing = rules.named("hvtp.2")
+    return threshold_hints(shapes, width, "pmoshvt", template.nwell_edge + spacing // 2, template.height - spacing // 2,
+                           spacing, rules.named("hvtp.3"), rules.named("hvtp.4"), path, "hvtp")
+
+
+def lvtn_hints(shapes, width, template, rules, path):
+    """lvtn over the lvt nfets, from half the lvtn spacing above the VGND edge to half of it below the nwell edge."""
+    spacing = rules.named("lvtn.2")
+    if any(s.layer == "pmoslvt" for s in shapes):
+        raise BirowError(path, "pfet_01v8_lvt is not supported, since lvtn is drawn below the nwell edge only")
+    return threshold_hints(shapes, width, "nmoslvt", spacing // 2, template.nwell_edge - spacing // 2, spacing,
+                           rules.named("lvtn.4b"), rules.named("lvtn.3a"), path, "lvtn")
+
+
+def draw(cell, shapes, points, width, template, implant, rules, path):
     mag = MagFile()
     height = template.height
     by_layer = {}
@@ -527,9 +555,10 @@ def draw(cell, shapes, points, width, template, implant, hvt, path):
         ("LEFsymmetry", cell.lef_symmetry),
     ]
     hints = implant_hints(shapes, width, template, *implant)
-    hvtp = hvtp_hints(shapes, width, template, *hvt, path)
-    if hvtp:
-        hints["HVTP"] = hvtp
+    for mask, found in (("HVTP", hvtp_hints(shapes, width, template, rules, path)),
+                        ("LVTN", lvtn_hints(shapes, width, template, rules, path))):
+        if found:
+            hints[mask] = found
     for mask, rects in sorted(hints.items()):
         mag.properties.append((f"MASKHINTS_{mask}", " ".join(f"{r.x0} {r.y0} {r.x1} {r.y1}" for r in rects)))
     return mag

@@ -2,7 +2,7 @@ import pytest
 
 from birow.errors import BirowError
 from birow.magfile import Rect
-from birow.place import Placer, hvtp_hints, uncovered
+from birow.place import Placer, hvtp_hints, lvtn_hints, uncovered
 from birow.sticks import Shape, StickCell
 
 WIDTH = 288        # three rows333 sites
@@ -59,39 +59,56 @@ def test_label_off_li_fails(rows272, rows333, rules):
         placer(rows272, rows333, rules).pin_access("A", 10, 10, [li(31, 242, 97, 276)], WIDTH)
 
 
-# hvtp: rows333 nwell edge at 333, VPWR edge at 666; band top 666 - 38; enclosure and clearance 36
+# hvtp and lvtn on rows333: nwell edge at 333, VPWR edge at 666; bands 38 clear of their rails and, for hvtp, of the
+# nwell edge; enclosure and clearance 36
 
-def hvt(y0, y1):
-    return Shape("pmoshvt", Rect(92, y0, 122, y1), "device")
+def hvt(y0, y1, x0=92):
+    return Shape("pmoshvt", Rect(x0, y0, x0 + 30, y1), "device")
 
 
-def band(shapes, rows333, rules):
-    return hvtp_hints(shapes, WIDTH, rows333, rules.named("hvtp.2"), rules.named("hvtp.3"), rules.named("hvtp.4"),
-                      "case")
+def hvtp(shapes, rows333, rules):
+    return hvtp_hints(shapes, WIDTH, rows333, rules, "case")
 
 
 def test_no_hvt_no_band(rows333, rules):
-    assert band([Shape("pmos", Rect(92, 419, 122, 619), "device")], rows333, rules) == []
+    assert hvtp([Shape("pmos", Rect(92, 419, 122, 619), "device")], rows333, rules) == []
 
 
-def test_band_spans_the_cell(rows333, rules):
-    assert band([hvt(369, 592)], rows333, rules) == [Rect(0, 333, WIDTH, 628)]
+def test_band_near_the_left_side_reaches_it(rows333, rules):
+    # the gate's enclosure ends 0.28 um from the left side, inside the 0.38 um spacing, and 0.79 um from the right
+    assert hvtp([hvt(407, 592)], rows333, rules) == [Rect(0, 371, 158, 628)]
 
 
-@pytest.mark.parametrize("gate", [(368, 592), (369, 593)])
+def test_band_in_the_middle_keeps_its_sides(rows333, rules):
+    # 0.38 um from either side exactly: the spacing is met, so the band stays where the gate needs it
+    gate = Shape("pmoshvt", Rect(112, 407, 142, 592), "device")
+    assert hvtp_hints([gate], 254, rows333, rules, "case") == [Rect(76, 371, 178, 628)]
+
+
+@pytest.mark.parametrize("gate", [(406, 592), (407, 593)])
 def test_hvt_gate_one_unit_past_the_band(gate, rows333, rules):
-    with pytest.raises(BirowError, match="case: the hvt gate at"):
-        band([hvt(*gate)], rows333, rules)
+    with pytest.raises(BirowError, match="case: the gate at .* must lie 0.18 um inside the hvtp band"):
+        hvtp([hvt(*gate)], rows333, rules)
 
 
 def test_other_gate_one_unit_too_near(rows333, rules):
-    nfet_clear = Shape("nmos", Rect(200, 47, 230, 297), "device")
-    assert band([hvt(369, 592), nfet_clear], rows333, rules) == [Rect(0, 333, WIDTH, 628)]
-    nfet_near = Shape("nmos", Rect(200, 47, 230, 298), "device")
-    with pytest.raises(BirowError, match="is not hvt"):
-        band([hvt(369, 592), nfet_near], rows333, rules)
+    # the band ends at x = 158; a standard pfet 36 units on is clear, 35 units on is not
+    clear = Shape("pmos", Rect(194, 407, 224, 592), "device")
+    assert hvtp([hvt(407, 592), clear], rows333, rules) == [Rect(0, 371, 158, 628)]
+    near = Shape("pmos", Rect(193, 407, 223, 592), "device")
+    with pytest.raises(BirowError, match="lies within 0.18 um of the hvtp band"):
+        hvtp([hvt(407, 592), near], rows333, rules)
 
 
-def test_standard_pfet_beside_an_hvt_one_fails(rows333, rules):
-    with pytest.raises(BirowError, match="the gate at x = 1.000 um is not hvt"):
-        band([hvt(369, 592), Shape("pmos", Rect(200, 419, 230, 592), "device")], rows333, rules)
+def test_two_hvt_groups_apart(rows333, rules):
+    # gates whose enclosures lie more than the spacing apart get a band each
+    assert hvtp_hints([hvt(407, 592, 92), hvt(407, 592, 300)], 480, rows333, rules, "case") == [
+        Rect(0, 371, 158, 628), Rect(264, 371, 366, 628)]
+
+
+def test_lvtn_band_below_the_nwell_edge(rows333, rules):
+    gate = Shape("nmoslvt", Rect(92, 74, 122, 258), "device")
+    assert lvtn_hints([gate], WIDTH, rows333, rules, "case") == [Rect(0, 38, 158, 295)]
+    too_high = Shape("nmoslvt", Rect(92, 74, 122, 260), "device")
+    with pytest.raises(BirowError, match="inside the lvtn band"):
+        lvtn_hints([too_high], WIDTH, rows333, rules, "case")

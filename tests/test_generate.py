@@ -52,8 +52,7 @@ def inverter(tmp_path, change):
 
 
 def test_net_on_two_columns(tmp_path, rows272, rules):
-    with pytest.raises(BirowError, match="sticks.toml: net Y is on columns 0 and 4, and the generator draws no li1 "
-                                         "between columns"):
+    with pytest.raises(BirowError, match=r"sticks.toml: net Y is in pieces on columns 0 \| 4; join them with a route"):
         generate(sticks(tmp_path, "sticks_nand2.toml"), rows272, rules)
 
 
@@ -72,8 +71,7 @@ def test_device_at_least_width(tmp_path, rows272, rules):
 def test_input_track_on_a_diffusion_wire(tmp_path, rows272, rules):
     # track 0 puts A's li1 over the VGND contacts of column 0
     path = inverter(tmp_path, ("track = 3", "track = 0"))
-    with pytest.raises(BirowError, match=r"field 'input\[1\].track' brings the li1 of A within 0.17 um of VGND "
-                                         "on column 0"):
+    with pytest.raises(BirowError, match="the li1 of VGND and A on column 0 come within 0.17 um of each other"):
         generate(path, rows272, rules)
 
 
@@ -88,5 +86,17 @@ def test_hvt_pfet_keeps_clear_of_the_rail(rows272, rules):
     mag = generate(CASES / "inv_hvt/sticks.toml", rows272, rules)
     gate, = mag.layers["pmoshvt"]
     assert rows272.height - gate.y1 == 74
-    hints = dict(mag.properties)["MASKHINTS_HVTP"].split()
-    assert [int(v) for v in hints] == [0, rows272.nwell_edge, mag.bbox().x1, rows272.height - 38]
+    hints = [int(v) for v in dict(mag.properties)["MASKHINTS_HVTP"].split()]
+    # the gate's 0.18 um enclosure reaches within 0.38 um of the left side, so the band runs out to it
+    assert gate.x0 - 36 < 76
+    assert hints == [0, rows272.nwell_edge + 38, gate.x1 + 36, rows272.height - 38]
+
+
+def test_lvt_nfet_keeps_clear_of_the_rail(tmp_path, rows272, rules):
+    path = inverter(tmp_path, ('model = "nfet_01v8"', 'model = "nfet_01v8_lvt"'))
+    path.write_text(path.read_text().replace("w = 0.65", "w = 0.42", 1))
+    mag = generate(path, rows272, rules)
+    gate, = mag.layers["nmoslvt"]
+    assert gate.y0 == 74
+    hints = [int(v) for v in dict(mag.properties)["MASKHINTS_LVTN"].split()]
+    assert hints[1::2] == [38, rows272.nwell_edge - 38]

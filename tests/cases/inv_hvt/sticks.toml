@@ -15,7 +15,7 @@ nodes = ["VGND", "A", "Y"]
 [[strip]]
 side = "p"
 model = "pfet_01v8_hvt"
-w = 0.75
+w = 0.65
 l = 0.15
 nodes = ["VPWR", "A", "Y"]
 

@@ -117,7 +117,10 @@ class Placer:
             band.fixed = shift
         self.y_axis = axis
 
-        windows = self._pin_windows(shapes, "y")
+        # in y the extra row height leaves room to centre an access square, and each route, on its track
+        windows = [(low, high, pin, LI, ACCESS // 2) for low, high, pin in self._pin_windows(shapes, "y")]
+        windows += [(route.rect.y0, route.rect.y1, Named(f"the {route.layer} route of {route.net}"),
+                     PLANES_BY_LAYER[route.layer], (route.rect.y1 - route.rect.y0) // 2) for route in self.cell.routes]
         shifts = []
         for index, band in enumerate(axis.bands):
             middle = (band.low + band.high) / 2
@@ -127,9 +130,9 @@ class Placer:
                 raise BirowError(self.path, f"bands below y = {band.low * UNIT_UM:.3f} um must move further "
                                             "than the template allows")
             checks = []
-            for low, high, pin in windows:
-                low_band, low_offset = axis.anchor(low, LI)
-                high_band, high_offset = axis.anchor(high, LI)
+            for low, high, item, planes, margin in windows:
+                low_band, low_offset = axis.anchor(low, planes)
+                high_band, high_offset = axis.anchor(high, planes)
                 if high_band != index:
                     continue
 
@@ -137,34 +140,41 @@ class Placer:
                     moved = shifts[low_band] if low_band < index else shift
                     return axis.bands[low_band].low + low_offset + moved, band.low + high_offset + shift
 
-                checks.append((pin, ends))
-            # in y the extra row height leaves room to centre an access square on the track
-            shifts.append(self._fit(max(want, floor), checks, target.tracks_y, "y", band.fixed is not None, ACCESS // 2))
+                checks.append((item, ends, margin))
+            # a band may settle below the shift it wants, down to the band under it, and never past a fixed band above
+            ceiling = min([b.fixed for b in axis.bands[index + 1:] if b.fixed is not None], default=rise)
+            if band.fixed is not None:
+                trials = [band.fixed]
+            else:
+                start = max(want, floor)
+                trials = [v for v in range(start, min(ceiling, start + 2 * target.tracks_y.pitch) + 1)]
+                trials += [v for v in range(start - 1, floor - 1, -1)]
+            shifts.append(self._fit(trials, checks, target.tracks_y, "y"))
         self.y_shifts = shifts
         return [Shape(s.layer, Rect(s.rect.x0, self.map_y(s.rect.y0, s.layer), s.rect.x1,
                                     self.map_y(s.rect.y1, s.layer)), s.role) for s in shapes]
 
-    def _fit(self, start, checks, tracks, axis_name, fixed=False, margin=0):
-        """Least place from start for a band at which the li1 of every pin that ends on it crosses a track.
-        checks holds (pin, ends), where ends gives the pin's li1 run for a place of the band. Every pin is checked
-        at the place chosen, so a pin placed first cannot be moved off its track by the next. A place that keeps
-        each track `margin` inside its run is taken first, where one is in reach."""
-        def fits(value, chosen=checks, margin=0):
-            return all(tracks.inside(low + margin, high - margin) for low, high in (ends(value) for _, ends in chosen))
+    def _fit(self, trials, checks, tracks, axis_name):
+        """Least place from start for a band at which every pin or route that ends on it crosses a track. checks
+        holds (item, ends, margin), where ends gives the item's run for a place of the band, and trials the places to
+        try, in order. Every item is checked at the place chosen, so an item placed first cannot be moved off its
+        track by the next. A place that keeps each track `margin` inside its run is taken first, where one is in
+        reach."""
+        def fits(value, chosen=checks, inside=False):
+            return all(tracks.inside(low + margin * inside, high - margin * inside)
+                       for (low, high), margin in ((ends(value), margin) for _, ends, margin in chosen))
 
-        # a pin whose run moves wholly with the band fits again one pitch on, so two pitches settle every case
-        trials = [start] if fixed else range(start, start + 2 * tracks.pitch + 1)
-        for wanted in dict.fromkeys((margin, 0)):
+        for inside in (True, False):
             for value in trials:
-                if fits(value, margin=wanted):
+                if fits(value, inside=inside):
                     return value
-        for k, (pin, ends) in enumerate(checks):
-            if not any(fits(value, [(pin, ends)]) for value in trials):
-                raise BirowError(self.path, f"pin {pin.name} cannot reach a {self.target.name} {axis_name} track")
-            for other, other_ends in checks[:k]:
-                if not any(fits(value, [(pin, ends), (other, other_ends)]) for value in trials):
-                    raise BirowError(self.path, f"pins {other.name} and {pin.name} end on one band, and no place of "
-                                                f"it puts both on {self.target.name} {axis_name} tracks")
+        for k, check in enumerate(checks):
+            if not any(fits(value, [check]) for value in trials):
+                raise BirowError(self.path, f"{describe(check[0])} cannot reach a {self.target.name} {axis_name} track")
+            for other in checks[:k]:
+                if not any(fits(value, [check, other]) for value in trials):
+                    raise BirowError(self.path, f"{describe(other[0])} and {describe(check[0])} end on one band, and no "
+                                                f"place of it puts both on {self.target.name} {axis_name} tracks")
         raise BirowError(self.path, f"no place of a band puts all of its pins on {self.target.name} {axis_name} tracks")
 
     def map_y(self, value, layer="locali"):
@@ -287,8 +297,9 @@ class Placer:
                 def ends(position, low_band=low_band, low_offset=low_offset, high_offset=high_offset):
                     return (positions[low_band] if low_band < index else position) + low_offset, position + high_offset
 
-                checks.append((pin, ends))
-            positions.append(self._fit(position, checks, tracks, "x"))
+                checks.append((pin, ends, 0))
+            # a run that moves wholly with the band fits again one pitch on, so two pitches settle every case
+            positions.append(self._fit(range(position, position + 2 * tracks.pitch + 1), checks, tracks, "x"))
 
         positions[-1] = self.target.width_for(max(positions[-1], self.target.site_width))
         self.x_positions = positions
@@ -344,6 +355,18 @@ class Placer:
                 if uncovered(between(square, rect), own + [square]):
                     return False
         return True
+
+
+@dataclass(frozen=True)
+class Named:
+    name: str
+
+
+def describe(item):
+    return item.name if isinstance(item, Named) else f"pin {item.name}"
+
+
+PLANES_BY_LAYER = {"locali": frozenset({"locali"}), "metal1": frozenset({"metal1"})}
 
 
 def overlap(a, b):

@@ -57,6 +57,17 @@ PLANES = {
 }
 
 
+# what conducts together: a tile joins the tiles that it touches in every group that holds its type, so a contact
+# joins its groups, and a gate splits the diffusion on its two sides
+CONDUCTORS = {
+    "diffusion": {"ndiff", "pdiff", "psubdiff", "nsubdiff", "ndiffc", "pdiffc", "psubdiffcont", "nsubdiffcont"},
+    "poly": {"poly", "polycont", *TRANSISTORS},
+    "li": PLANES["locali"],
+    "metal1": PLANES["metal1"],
+    "metal2": PLANES["metal2"],
+}
+
+
 def planes_of(layer):
     return frozenset(name for name, members in PLANES.items() if layer in members)
 
@@ -109,6 +120,14 @@ class PortLabel:
 
 
 @dataclass
+class Route:
+    net: str             # the net's label, or a name of the form net@(x,y) for an unlabelled one
+    layer: str           # locali or metal1
+    rect: Rect           # the run of wire
+    columns: list        # x centres of the net's contacts and gates that the run joins
+
+
+@dataclass
 class StickCell:
     name: str
     width: int
@@ -121,6 +140,8 @@ class StickCell:
     lef_class: str
     lef_symmetry: str
     site: str
+    nets: dict = field(default_factory=dict)       # net name -> indices into shapes
+    routes: list = field(default_factory=list)
 
 
 def roots(count, joined):
@@ -236,6 +257,7 @@ def recover(mag, template, path, name=None):
     lef_class = mag.property("LEFclass")
     if lef_class is None:
         raise BirowError(path, "no LEFclass property")
+    nets = nets_of(shapes, [label for label in mag.labels if label.port is not None], box.y1)
     return StickCell(
         name=name or path_stem(path),
         width=box.x1,
@@ -248,7 +270,83 @@ def recover(mag, template, path, name=None):
         lef_class=lef_class,
         lef_symmetry=mag.property("LEFsymmetry", "X Y"),
         site=mag.property("LEFsite", template.site),
+        nets=nets,
+        routes=routes_of(shapes, nets),
     )
+
+
+def nets_of(shapes, labels, height):
+    """{net name: indices of its shapes}. Labelled nets take their label, the others the place of their first tile."""
+    def joined(i, j):
+        a, b = shapes[i], shapes[j]
+        return a.rect.touches(b.rect) and any(a.layer in group and b.layer in group for group in CONDUCTORS.values())
+
+    found = roots(len(shapes), joined)
+    groups = {}
+    for index, root in enumerate(found):
+        if any(shapes[index].layer in group for group in CONDUCTORS.values()):
+            groups.setdefault(root, []).append(index)
+    names = {}
+    for label in labels:
+        x, y = (label.rect.x0 + label.rect.x1) // 2, (label.rect.y0 + label.rect.y1) // 2
+        for root, members in groups.items():
+            if any(label.layer in PLANES_OF_LABEL.get(label.layer, ()) and shapes[i].layer in PLANES_OF_LABEL[label.layer]
+                   and shapes[i].rect.contains(x, y) for i in members):
+                names.setdefault(root, label.text)
+    nets = {}
+    for root, members in groups.items():
+        first = shapes[min(members)].rect
+        name = names.get(root)
+        # rails are drawn again from the template, so a net is named by the rail that its li1 reaches
+        if name is None and any(shapes[i].layer == "locali" and shapes[i].rect.y0 <= 0 for i in members):
+            name = "VGND"
+        if name is None and any(shapes[i].layer == "locali" and shapes[i].rect.y1 >= height for i in members):
+            name = "VPWR"
+        name = name or f"net@({first.x0 * UNIT_UM:.3f},{first.y0 * UNIT_UM:.3f})"
+        nets.setdefault(name, []).extend(members)
+    return {name: sorted(members) for name, members in nets.items()}
+
+
+# the conducting types that a label on each layer can name
+PLANES_OF_LABEL = {"locali": PLANES["locali"], "metal1": PLANES["metal1"], "metal2": PLANES["metal2"]}
+
+
+def routes_of(shapes, nets):
+    """Runs of li1 or met1 that join contacts or gates of their net at two or more x places. A run is found
+    by scanning the net's tiles on one plane along each height where they change, so the way Magic cuts them
+    into tiles does not matter; heights that give the same run make one route."""
+    found = []
+    for name, members in nets.items():
+        terminals = sorted({(shapes[i].rect.x0 + shapes[i].rect.x1) // 2 for i in members
+                            if shapes[i].role in ("contact", "device")})
+        for plane, layer in (("locali", "locali"), ("metal1", "metal1")):
+            tiles = [shapes[i].rect for i in members if shapes[i].layer in PLANES[plane]]
+            edges = sorted({v for r in tiles for v in (r.y0, r.y1)})
+            runs = {}
+            for low, high in zip(edges, edges[1:]):
+                middle = (low + high) / 2
+                spans = sorted((r.x0, r.x1) for r in tiles if r.y0 < middle < r.y1)
+                for x0, x1 in _joined(spans):
+                    joined = tuple(x for x in terminals if x0 <= x <= x1)
+                    if len(joined) >= 2:
+                        runs.setdefault((x0, x1, joined), []).append((low, high))
+            merged = {}
+            for (x0, x1, joined), heights in runs.items():
+                rect = Rect(x0, min(h[0] for h in heights), x1, max(h[1] for h in heights))
+                merged[joined] = bounding([merged[joined], rect]) if joined in merged else rect
+            found += [Route(name, layer, rect, list(joined)) for joined, rect in merged.items()]
+    return sorted(found, key=lambda route: (route.rect.y0, route.rect.x0))
+
+
+def _joined(spans):
+    """Sorted (x0, x1) spans merged where they touch."""
+    merged = []
+    for x0, x1 in spans:
+        if merged and x0 <= merged[-1][1]:
+            merged[-1] = (merged[-1][0], max(merged[-1][1], x1))
+        else:
+            merged.append((x0, x1))
+    return merged
 
 
 def path_stem(path):

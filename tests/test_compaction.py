@@ -149,7 +149,7 @@ def test_pins_that_no_place_of_their_band_fits(rows272, rows333, rules):
     second, second_label = pad(211, 245, "S")
     shapes = [contact, first, second]
     placer = Placer(cell(shapes, 276, [first_label, second_label]), rows272, rows333, rules, "case")
-    with pytest.raises(BirowError, match="pins A1 and S end on one band"):
+    with pytest.raises(BirowError, match="pin A1 and pin S end on one band"):
         placer.place_y(shapes)
 
 

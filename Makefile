@@ -4,8 +4,8 @@
 PYTHON ?= python3.11
 VENV := .venv
 BIROW := $(VENV)/bin/birow
-CELLS := inv_1 tap_1 fill_1
-LOGIC_CELLS := inv_1
+CELLS := inv_1 tap_1 fill_1 pmux2i_1
+LOGIC_CELLS := inv_1 pmux2i_1
 CORNERS := tt_025C_1v80 ss_100C_1v60
 SOURCE := templates/rows272.toml
 TARGET := templates/rows333.toml
@@ -28,7 +28,7 @@ LIBERTY := $(CORNERS:%=build/liberty/birow_r333__%.lib)
 VERILOG := $(CELLS:%=build/verilog/birow_r333__%.v)
 TYPICAL := build/liberty/birow_r333__tt_025C_1v80.lib
 
-.PHONY: all check views kit clean
+.PHONY: all check views kit fault-view clean
 .DELETE_ON_ERROR:
 
 all: $(SOURCE_MAG) $(SOURCE_LEF) $(SOURCE_SPICE) $(TARGET_MAG) $(TARGET_LEF) $(TARGET_SPICE) $(LIBERTY) $(VERILOG)
@@ -91,6 +91,15 @@ views: all
 	cp $(TARGET_SPICE) lib/spice/
 	cp $(LIBERTY) lib/liberty/
 	cp $(VERILOG) lib/verilog/
+
+# a fault's build: one cell's layout again, straight into the view that signoff judges; it needs no venv, since
+# birow imports nothing beyond the standard library
+fault-view:
+	mkdir -p build/fault
+	PYTHONPATH=. $(PYTHON) -m birow generate cells/$(CELL) --template $(SOURCE) --rules $(RULES) \
+		--out build/fault/birow_r272__$(CELL).mag
+	PYTHONPATH=. $(PYTHON) -m birow retarget build/fault/birow_r272__$(CELL).mag --from $(SOURCE) --to $(TARGET) \
+		--rules $(RULES) --out lib/mag/birow_r333__$(CELL).mag
 
 # the kit comparison, from the committed Liberty
 kit: $(VENV)/.installed

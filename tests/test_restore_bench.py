@@ -1,0 +1,181 @@
+"""The restore bench at fs_025C_0v60 with plain ngspice, on a mux whose keeper hides a weak pass device and on pmux2i_1."""
+
+import math
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCH = ROOT / "benches/restore.spice"
+WEAK_KEEPER = ROOT / "tests/cases/pmux2i_1_weak_keeper.spice"
+SCHEMATIC = ROOT / "cells/pmux2i_1/schematic.spice"
+CELL = "birow_r333__pmux2i_1"
+
+# fs_025C_0v60 of signoff/birow.limits.toml
+PROCESS = "fs"
+VDD = 0.6
+TEMP = 25
+
+FIGURES = ("vm_v", "pass_high_v", "margin_frac", "settle_ns")
+# the bench's may_fail: a pass node that never reaches the switching point fails its crossing measure
+MAY_FAIL = ("rise_data0", "rise_data1", "rise_select1", "rise_select0",
+            "fall_data0", "fall_data1", "fall_select1", "fall_select0")
+FORCING = re.compile(r"(?i)^vforce\w*\s")
+LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+ERRORS = re.compile(r"(?im)^.*\b(error|failed|no such vector|not available|undefined)\b.*$")
+FAILED_MEASURE = re.compile(r"(?i)^\s*(?:error: measure\s+(\w+)\s|\.?meas\w*\s+\w+\s+(\w+)\s.*failed!)")
+
+
+def fill(bench, netlist, pdk_root):
+    """The bench as signoff would run it: the corner's models, temperature and supply, and the cell's netlist."""
+    title, *body = bench.splitlines()
+    head = [title,
+            f'.lib "{pdk_root}/sky130A/libs.tech/combined/sky130.lib.spice" {PROCESS}',
+            f".temp {TEMP}",
+            f".param vdd={VDD}",
+            f'.include "{netlist}"']
+    return "\n".join(head + body) + "\n"
+
+
+def without_forcing(deck):
+    """The deck with the sources that hold Y at VPWR taken out, so that a keeper is free to turn on."""
+    lines = deck.splitlines()
+    kept = [line for line in lines if not FORCING.match(line)]
+    assert len(lines) - len(kept) == 2, "the bench should hold Y with exactly two vforce sources"
+    return "\n".join(kept) + "\n"
+
+
+def parse(text, names):
+    """{name: value} of the `name = value` lines; each name must be printed once, as a finite number."""
+    found = {}
+    for line in text.splitlines():
+        match = LINE.match(line)
+        if match:
+            found.setdefault(match.group(1), []).append(match.group(2))
+    figures = {}
+    for name in names:
+        values = found.get(name, [])
+        if len(values) != 1:
+            raise AssertionError(f"the bench printed {name} {len(values)} times, not once")
+        try:
+            figures[name] = float(values[0])
+        except ValueError:
+            raise AssertionError(f"the bench printed {name} = {values[0]!r}, not a number") from None
+        if not math.isfinite(figures[name]):
+            raise AssertionError(f"the bench printed {name} = {values[0]}")
+    return figures
+
+
+def unexpected_errors(log):
+    """ngspice's error lines, less the failed crossing measures that the bench expects."""
+    found = []
+    for match in ERRORS.finditer(log):
+        line = match.group(0)
+        measure = FAILED_MEASURE.match(line)
+        if not (measure and (measure.group(1) or measure.group(2)).lower() in MAY_FAIL):
+            found.append(line.strip())
+    return found
+
+
+def simulate(folder, name, deck):
+    """The bench's figures from one ngspice run in folder (about 10 s, most of it loading the models)."""
+    (folder / f"{name}.spice").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", f"{name}.spice"], cwd=folder, stdin=subprocess.DEVNULL,
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                            env=dict(os.environ, OMP_NUM_THREADS="1"))
+    (folder / f"{name}.log").write_text(result.stdout)
+    assert result.returncode == 0, f"ngspice exited with {result.returncode}; log in {folder}"
+    errors = unexpected_errors(result.stdout)
+    assert not errors, f"ngspice said: {errors[0]}; log in {folder}"
+    return parse(result.stdout, FIGURES)
+
+
+@pytest.fixture(scope="module")
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        pytest.fail("PDK_ROOT is not set, so the bench has no sky130A models")
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    return Path(root).resolve()
+
+
+@pytest.fixture(scope="module")
+def weak_keeper(tmp_path_factory, pdk_root):
+    folder = tmp_path_factory.mktemp("weak_keeper")
+    return simulate(folder, "forced", fill(BENCH.read_text(), WEAK_KEEPER, pdk_root))
+
+
+@pytest.fixture(scope="module")
+def weak_keeper_free(tmp_path_factory, pdk_root):
+    folder = tmp_path_factory.mktemp("weak_keeper_free")
+    return simulate(folder, "free", without_forcing(fill(BENCH.read_text(), WEAK_KEEPER, pdk_root)))
+
+
+@pytest.fixture(scope="module")
+def pmux2i_1(tmp_path_factory, pdk_root):
+    folder = tmp_path_factory.mktemp("pmux2i_1")
+    netlist = folder / f"{CELL}.spice"
+    text, count = re.subn(r"(?im)^\.subckt\s+pmux2i_1\b", f".subckt {CELL}", SCHEMATIC.read_text())
+    assert count == 1, f"{SCHEMATIC} should define pmux2i_1 once"
+    netlist.write_text(text)
+    return simulate(folder, "schematic", fill(BENCH.read_text(), netlist, pdk_root))
+
+
+def test_weak_keeper_fails_the_margin(weak_keeper):
+    # A1's standard-Vt device leaves the pass node at about 0.42 V against a 0.37 V switching point.
+    assert weak_keeper["margin_frac"] < 0.1
+
+
+def test_weak_keeper_passes_once_the_keeper_is_on(weak_keeper_free):
+    # With Y free the keeper pulls the pass node to VPWR, which is the margin the forcing sources exist to hide.
+    assert weak_keeper_free["margin_frac"] > 0.1
+
+
+def test_pmux2i_1_meets_the_margin(pmux2i_1):
+    assert pmux2i_1["margin_frac"] >= 0.1
+
+
+@pytest.mark.xfail(strict=True, reason="at fs, 0.6 V the lvt pass devices bring the pass node to about 0.26 V in 1 us, "
+                                       "below the 0.37 V switching point, so it never crosses in the 2 us window")
+def test_pmux2i_1_settles_at_fs(pmux2i_1):
+    assert pmux2i_1["settle_ns"] <= 1000
+
+
+@pytest.mark.parametrize("case", ["weak_keeper", "weak_keeper_free", "pmux2i_1"])
+def test_margin_by_hand(case, request):
+    figures = request.getfixturevalue(case)
+    by_hand = (figures["pass_high_v"] - figures["vm_v"]) / VDD
+    assert figures["margin_frac"] == pytest.approx(by_hand, rel=0, abs=1e-6)
+
+
+def test_parse_fails_a_missing_or_unparsable_line():
+    text = "vm_v = 3.712040e-01\npass_high_v = 4.73e-01\nswitch_point = 0.37 targ= 1\n"
+    assert parse(text, ("vm_v", "pass_high_v")) == {"vm_v": 0.371204, "pass_high_v": 0.473}
+    with pytest.raises(AssertionError, match="printed settle_ns 0 times"):
+        parse(text, ("vm_v", "settle_ns"))
+    with pytest.raises(AssertionError, match="not a number"):
+        parse("settle_ns = failed\n", ("settle_ns",))
+    with pytest.raises(AssertionError, match="printed vm_v 2 times"):
+        parse("vm_v = 1\nvm_v = 2\n", ("vm_v",))
+    with pytest.raises(AssertionError, match="nan"):
+        parse("margin_frac = nan\n", ("margin_frac",))
+
+
+def test_only_the_crossing_measures_may_fail():
+    log = ("Error: measure  rise_data0  trig(TARG) : out of interval\n"
+           " meas tran rise_data0 trig v(a0_up) val=0.3 rise=1 targ v(xrise_data0.p) val=0.37 rise=1 failed!\n")
+    assert unexpected_errors(log) == []
+    assert unexpected_errors("Error: measure  switch_point  when(WHEN) : out of interval\n")
+    assert unexpected_errors("Error: no such vector margin_frac\n")
+
+
+def test_without_forcing_needs_both_sources():
+    deck = fill(BENCH.read_text(), WEAK_KEEPER, Path("/pdk"))
+    assert not any(FORCING.match(line) for line in without_forcing(deck).splitlines())
+    with pytest.raises(AssertionError, match="exactly two"):
+        without_forcing(without_forcing(deck))

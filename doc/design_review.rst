@@ -299,6 +299,30 @@ so each stands on the pending list until its test or run passes.
      - Isolation rows, with the clamp on ``VDDL_SW`` as the case that must fail.
      - ``birow:spec:isolation_output``
 
+Found while building the pass mux
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failing case
+     - What was run
+     - State now
+   * - The two-nMOS mux with an hvt restoring inverter misses its levels at both
+       0.6 V corners with 1 us a vector. At fs the lvt pass devices bring the pass node
+       to about 0.26 V in 1 us against a 0.37 V switching point, so Y never falls. At sf
+       the hvt pull-up carries about 1 nA, so Y rises only part of the way.
+     - Sizes swept on the schematic (wider pass devices, longer channels, an lvt
+       restoring nfet, a 0.42/1.0 um keeper), then signoff's logic check and restore
+       bench on the extracted layout. None of the variants switched at fs. A
+       transmission-gate variant, with a pfet_01v8 beside each pass device and a standard
+       pull-up, kept every vector within 0.1% of its rail at both corners in a
+       schematic probe, but it changes the devices that the plan gives the cell.
+     - Open. The logic rows of ``pmux2i_1`` at ``sf_025C_0v60`` and ``fs_025C_0v60``
+       and the restore settle row stand on the pending list with their printed values.
+       The same limit bears on ``cplxor2_1`` and ``cpland2_1``.
+
 Leaving the pending list
 ------------------------
 

@@ -45,12 +45,12 @@ The Verilog `specify` delays are the typical corner's `cell_rise` and `cell_fall
 
 ## Cost
 
-Measured with `/usr/bin/time` on `birow characterise` for `inv_1`, one ngspice start and 51 runs (49 transients, 2 operating points) at each corner:
+Measured with `/usr/bin/time` on `birow characterise`, one ngspice start per cell and corner:
 
-| corner | wall time | CPU time |
-|---|---|---|
-| `tt_025C_1v80` | 12.3 s | 12.2 s |
-| `ss_100C_1v60` | 10.0 s | 10.0 s |
+| cell | runs a corner | `tt_025C_1v80` | `ss_100C_1v60` |
+|---|---|---|---|
+| `inv_1` | 49 transients, 2 operating points | 12.3 s wall, 12.2 s CPU | 10.0 s wall, 10.0 s CPU |
+| `pmux2i_1` | 294 transients (3 arcs, 2 side states each), 8 operating points | 43.2 s wall, 42.4 s CPU | 46.0 s wall, 43.2 s CPU |
 
 About 8 s of each is the model load.
 

@@ -53,14 +53,24 @@ build/source/spice/birow_r272__%.spice: cells/%/schematic.spice $(TOOL)
 build/mag/birow_r333__%.mag: build/source/mag/birow_r272__%.mag $(TOOL)
 	$(BIROW) retarget $< --from $(SOURCE) --to $(TARGET) --rules $(RULES) --out $@
 
+# a cell with a tuning.toml is retargeted, then tuned
+TUNED := $(patsubst cells/%/tuning.toml,%,$(wildcard cells/*/tuning.toml))
+.SECONDARY: $(TUNED:%=build/placed/birow_r333__%.mag)
+
+$(TUNED:%=build/placed/birow_r333__%.mag): build/placed/birow_r333__%.mag: build/source/mag/birow_r272__%.mag $(TOOL)
+	$(BIROW) retarget $< --from $(SOURCE) --to $(TARGET) --rules $(RULES) --out $@
+
+$(TUNED:%=build/mag/birow_r333__%.mag): build/mag/birow_r333__%.mag: build/placed/birow_r333__%.mag cells/%/tuning.toml $(TOOL)
+	$(BIROW) tune $< --tuning cells/$*/tuning.toml --template $(TARGET) --rules $(RULES) --out $@
+
 build/lef/birow_r333__%.lef: build/mag/birow_r333__%.mag $(TOOL)
 	$(BIROW) abstract $< --lef $@ --gds build/gds/birow_r333__$*.gds --run build/run/$*
 
 build/lef/birow_r333_site.lef: $(TARGET) $(TOOL)
 	$(BIROW) site $(TARGET) --out $@
 
-build/spice/birow_r333__%.spice: cells/%/schematic.spice $(TOOL)
-	$(BIROW) schematic $< --cell birow_r333__$* --out $@
+build/spice/birow_r333__%.spice: cells/%/schematic.spice $(wildcard cells/*/tuning.toml) $(TOOL)
+	$(BIROW) schematic $< --cell birow_r333__$* $(if $(wildcard cells/$*/tuning.toml),--tuning cells/$*/tuning.toml) --out $@
 
 # signoff extracts the committed layout, which is what it judges; one call for every cell, since its runs share a folder
 $(EXTRACTED) &: $(LOGIC_CELLS:%=lib/mag/birow_r333__%.mag) $(LOGIC_CELLS:%=lib/spice/birow_r333__%.spice) signoff/birow.toml
@@ -99,13 +109,15 @@ fault-view:
 	PYTHONPATH=. $(PYTHON) -m birow generate cells/$(CELL) --template $(SOURCE) --rules $(RULES) \
 		--out build/fault/birow_r272__$(CELL).mag
 	PYTHONPATH=. $(PYTHON) -m birow retarget build/fault/birow_r272__$(CELL).mag --from $(SOURCE) --to $(TARGET) \
-		--rules $(RULES) --out lib/mag/birow_r333__$(CELL).mag
+		--rules $(RULES) --out $(if $(wildcard cells/$(CELL)/tuning.toml),build/fault/placed.mag,lib/mag/birow_r333__$(CELL).mag)
+	$(if $(wildcard cells/$(CELL)/tuning.toml),PYTHONPATH=. $(PYTHON) -m birow tune build/fault/placed.mag \
+		--tuning cells/$(CELL)/tuning.toml --template $(TARGET) --rules $(RULES) --out lib/mag/birow_r333__$(CELL).mag)
 
-# the kit comparison, from the committed Liberty
-kit: $(VENV)/.installed
-	$(BIROW) kit --ours lib/liberty/birow_r333__tt_025C_1v80.lib \
+# the kit comparison, from the committed Liberty and the extracted mux, whose bench runs in ngspice
+kit: $(VENV)/.installed build/extracted/birow_r333__pmux2i_1.spice
+	$(BIROW) kit doc/reports/kit_comparison.toml --ours lib/liberty/birow_r333__tt_025C_1v80.lib \
 		--kit $(FLOW_HOME)/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib \
-		--cell birow_r333__inv_1 --kit-cell sky130_fd_sc_hs__inv_1 --slew 0.03903 --load 0.00894 --out doc/kit_comparison.md
+		--run build/run/kit --out doc/reports/kit_comparison.md
 
 check: all
 	$(VENV)/bin/pytest -q

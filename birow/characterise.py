@@ -15,8 +15,8 @@ from birow.template import load_toml
 SLEW_LOW, SLEW_HIGH = 0.2, 0.8
 FIRST_EDGE = 0.2e-9        # s: the first input edge's 50% point, after its ramp has started
 
-# A window ends this long before the next ramp starts. wrdata prints time to 9 digits, so a window that ends
-# exactly at the ramp can read its standing current from the next edge's first sample.
+# A window ends this long before the next ramp starts, so that its standing current is never read from the next
+# edge's first sample, which a rounded time point can put at the window's end.
 GUARD = 0.1e-9
 
 

@@ -41,6 +41,18 @@ def cmd_retarget(args, argv):
     magfile.write(placed, args.out)
 
 
+def cmd_tune(args, argv):
+    from birow.tune import load_tuning, tune
+
+    template = load_template(args.template)
+    rules = load_rules(args.rules)
+    tuning = load_tuning(args.tuning)
+    mag = magfile.read(args.mag)
+    tuned = tune(mag, template, rules, tuning, args.mag)
+    tuned.header = [_header(argv)]
+    magfile.write(tuned, args.out)
+
+
 def cmd_abstract(args, argv):
     from birow.magic import abstract
 
@@ -94,8 +106,7 @@ def cmd_verilog(args, argv):
 def cmd_kit(args, argv):
     from birow import kit
 
-    rows = kit.compare(args.ours, args.kit, args.cell, args.kit_cell, args.slew, args.load)
-    kit.write(rows, args.out, "birow " + " ".join(argv), args.ours, args.kit, args.cell, args.kit_cell, args.slew, args.load)
+    kit.report(args.comparisons, args.ours, args.kit, args.run, args.out, "birow " + " ".join(argv))
 
 
 def parser():
@@ -118,6 +129,14 @@ def parser():
     step.add_argument("--library", default="birow_r333")
     step.add_argument("--out", required=True)
     step.set_defaults(action=cmd_retarget, outputs=("out",))
+
+    step = steps.add_parser("tune", help="widen the devices that a tuning file lists in a placed cell")
+    step.add_argument("mag")
+    step.add_argument("--tuning", required=True, help="the cell's tuning.toml")
+    step.add_argument("--template", required=True, help="the template that the cell is placed on")
+    step.add_argument("--rules", required=True)
+    step.add_argument("--out", required=True)
+    step.set_defaults(action=cmd_tune, outputs=("out",))
 
     step = steps.add_parser("abstract", help="LEF and GDS of a .mag, written by Magic")
     step.add_argument("mag")
@@ -162,13 +181,11 @@ def parser():
     step.add_argument("--out", required=True)
     step.set_defaults(action=cmd_verilog, outputs=("out",))
 
-    step = steps.add_parser("kit", help="one cell against its kit counterpart, at one point of both tables")
+    step = steps.add_parser("kit", help="our cells against their kit counterparts, one section of a report each")
+    step.add_argument("comparisons", help="TOML file with the [[comparison]] entries")
     step.add_argument("--ours", required=True, help="our Liberty")
     step.add_argument("--kit", required=True, help="the kit's Liberty at the same corner")
-    step.add_argument("--cell", required=True, help="full cell name, such as birow_r333__inv_1")
-    step.add_argument("--kit-cell", required=True, help="full kit cell name, such as sky130_fd_sc_hs__inv_1")
-    step.add_argument("--slew", type=float, required=True, help="input slew in ns, exactly as in both indices")
-    step.add_argument("--load", type=float, required=True, help="output load in pF, exactly as in both indices")
+    step.add_argument("--run", required=True, help="run folder of the ngspice benches")
     step.add_argument("--out", required=True, help="the Markdown report")
     step.set_defaults(action=cmd_kit, outputs=("out",))
 

@@ -7,6 +7,7 @@ from birow import magfile, schematic, sticks
 from birow.errors import BirowError
 from birow.magfile import UNIT_UM, Rect
 from birow.place import ACCESS, uncovered
+from birow.tune import load_tuning
 
 SUPPLY_NETS = sticks.RAIL_NETS + sticks.BODY_NETS
 LI_TYPES = sticks.PLANES["locali"]
@@ -22,18 +23,44 @@ def _size(model, w, l):
     return f"{model} W={w:g} L={l:g} um"
 
 
-def device_problems(target_mag_path, schematic_path, template):
-    """Gates of the layout against the devices of the schematic, by model, W and L, counting repeats."""
+def device_problems(target_mag_path, schematic_path, template, tuning=None):
+    """Gates of the layout against the devices of the schematic, by model, W and L, counting repeats. A device
+    that the tuning file lists must have exactly the W that the file gives it in the target."""
     mag = magfile.read(target_mag_path)
     cell = sticks.recover(mag, template, target_mag_path)
     layout = Counter((d.model, d.w_um, d.l_um) for d in cell.devices)
-    netlist = Counter((model, round(w, 4), round(l, 4))
-                      for _, model, w, l in schematic.devices(schematic_path))
+    listed = load_tuning(tuning) if tuning is not None else None
+
+    netlist = Counter()
+    widened = {}          # size in the target -> (size in the source, entry)
+    used = set()
+    for _, model, w, l in schematic.devices(schematic_path):
+        size = (model, round(w, 4), round(l, 4))
+        entry = listed.find_um(model, w) if listed else None
+        if entry:
+            used.add(entry)
+            widened[model, entry.to_um, size[2]] = (size, entry)
+            size = (model, entry.to_um, size[2])
+        netlist[size] += 1
 
     problems = []
-    for (model, w, l), count in sorted((layout - netlist).items()):
+    if listed:
+        problems += [f"{tuning} lists {entry.model} W {entry.w * UNIT_UM:g} um in {entry.name}, and {schematic_path} "
+                     "has none" for entry in listed.widen if entry not in used]
+    extra = layout - netlist
+    missing = netlist - layout
+
+    # a listed device still at its source W
+    for size, (source, entry) in sorted(widened.items()):
+        narrow = min(missing[size], extra[source])
+        problems += [f"{target_mag_path} has the {_size(*source)} that {entry.name} of {tuning} widens to "
+                     f"W={entry.to_um:g} um"] * narrow
+        missing[size] -= narrow
+        extra[source] -= narrow
+
+    for (model, w, l), count in sorted((+extra).items()):
         problems += [f"{target_mag_path} has an extra {_size(model, w, l)}"] * count
-    for (model, w, l), count in sorted((netlist - layout).items()):
+    for (model, w, l), count in sorted((+missing).items()):
         problems += [f"{target_mag_path} is missing the {_size(model, w, l)} of {schematic_path}"] * count
     return problems
 

@@ -164,7 +164,8 @@ class Session:
                  ".control",
                  "set num_threads=1",
                  "set wr_singlescale",
-                 "set wr_vecnames"]
+                 "set wr_vecnames",
+                 "set numdgt=15"]
         for run in self.runs:
             lines += [f"* run {run.name}", *run.alters, run.analysis,
                       f"wrdata {run.name}.txt {' '.join(probe for probe in run.probes if probe != 'time')}",

@@ -440,8 +440,12 @@ def place(cell, source, target, rules, path):
         x, y, added = placer.pin_access(pin.name, placer.map_x(pin.x), placer.map_y(pin.y), after, width)
         points[pin.name] = (x, y)
         after += [Shape("locali", rect, "wire") for rect in added]
-    implant = (rules.named("nsd.5b"), rules.value("spacing", "implant", "implant") // 2)
-    return draw(cell, after, points, width, target, implant, rules, path)
+    return draw(cell, after, points, width, target, implant_margins(rules), rules, path)
+
+
+def implant_margins(rules):
+    """(tap enclosure, stripe past the row edge) for implant_hints."""
+    return rules.named("nsd.5b"), rules.value("spacing", "implant", "implant") // 2
 
 
 def implant_hints(shapes, width, template, enclosure, stripe):
@@ -577,11 +581,16 @@ def draw(cell, shapes, points, width, template, implant, rules, path):
         ("LEFsite", template.site),
         ("LEFsymmetry", cell.lef_symmetry),
     ]
+    mag.properties += mask_hints(shapes, width, template, implant, rules, path)
+    return mag
+
+
+def mask_hints(shapes, width, template, implant, rules, path):
+    """The MASKHINTS_* properties of placed shapes, in mask name order."""
     hints = implant_hints(shapes, width, template, *implant)
     for mask, found in (("HVTP", hvtp_hints(shapes, width, template, rules, path)),
                         ("LVTN", lvtn_hints(shapes, width, template, rules, path))):
         if found:
             hints[mask] = found
-    for mask, rects in sorted(hints.items()):
-        mag.properties.append((f"MASKHINTS_{mask}", " ".join(f"{r.x0} {r.y0} {r.x1} {r.y1}" for r in rects)))
-    return mag
+    return [(f"MASKHINTS_{mask}", " ".join(f"{r.x0} {r.y0} {r.x1} {r.y1}" for r in rects))
+            for mask, rects in sorted(hints.items())]

@@ -17,7 +17,9 @@ def test_every_cell_is_here():
 @pytest.mark.parametrize("mag", TARGETS, ids=lambda path: path.stem)
 def test_devices_match_source_schematic(mag, rows333):
     function = mag.stem.split("__", 1)[1]
-    assert device_problems(mag, ROOT / "cells" / function / "schematic.spice", rows333) == []
+    tuning = ROOT / "cells" / function / "tuning.toml"
+    assert device_problems(mag, ROOT / "cells" / function / "schematic.spice", rows333,
+                           tuning if tuning.is_file() else None) == []
 
 
 @pytest.mark.parametrize("mag", TARGETS, ids=lambda path: path.stem)

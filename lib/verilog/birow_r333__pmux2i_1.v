@@ -25,9 +25,9 @@ module birow_r333__pmux2i_1 (
     assign Y = ~((S & A1) | (~S & A0));
 
     specify
-        (S => Y) = (0.452, 0.430);
-        (A1 => Y) = (0.416, 0.338);
-        (A0 => Y) = (0.417, 0.325);
+        (S => Y) = (0.298, 0.409);
+        (A1 => Y) = (0.258, 0.317);
+        (A0 => Y) = (0.259, 0.298);
     endspecify
 endmodule
 `endcelldefine

@@ -1,0 +1,4 @@
+[[widen]]
+model = "nfet_01v8_lvt"
+w = 0.42 to = 0.65
+reason = "the pass devices"

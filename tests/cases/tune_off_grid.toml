@@ -1,0 +1,5 @@
+[[widen]]
+model = "nfet_01v8_lvt"
+w = 0.42
+to = 0.652
+reason = "the pass devices"

@@ -1,0 +1,12 @@
+# the pass devices as wide as their poly contacts allow (licon.14), and the restoring pfet
+[[widen]]
+model = "nfet_01v8_lvt"
+w = 0.42
+to = 0.625
+reason = "the pass devices carry P up to the restoring inverter's switching point"
+
+[[widen]]
+model = "pfet_01v8_hvt"
+w = 0.42
+to = 0.75
+reason = "the hvt pfet is the only pull-up of Y"

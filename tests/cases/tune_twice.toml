@@ -1,0 +1,11 @@
+[[widen]]
+model = "nfet_01v8_lvt"
+w = 0.42
+to = 0.6
+reason = "the pass devices"
+
+[[widen]]
+model = "nfet_01v8_lvt"
+w = 0.42
+to = 0.625
+reason = "the pass devices again"

@@ -1,0 +1,354 @@
+from dataclasses import replace
+from pathlib import Path
+
+import pytest
+
+from birow import magfile, schematic
+from birow.cli import main
+from birow.errors import BirowError
+from birow.invariants import device_problems
+from birow.magfile import UNIT_UM, Rect
+from birow.sticks import TRANSISTORS, recover
+from birow.tune import Tuning, Widening, load_tuning, tune
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests/cases"
+ROWS272 = str(ROOT / "templates/rows272.toml")
+ROWS333 = str(ROOT / "templates/rows333.toml")
+RULES = str(ROOT / "rules/sky130.toml")
+MUX = "birow_r333__pmux2i_1"
+SOURCE_SPICE = CASES / "tune_pmux2i_1.spice"
+PASS_065 = CASES / "tune_pass_065.toml"
+PASS = CASES / "tune_pass_0625.toml"
+BOTH = CASES / "tune_pass_0625_hvt_075.toml"
+NOTHING = CASES / "tune_matches_nothing.toml"
+STACKED = CASES / "tune_stacked_strips.mag"
+
+
+@pytest.fixture(scope="module")
+def placed(tmp_path_factory):
+    """The mux as birow retarget writes it."""
+    folder = tmp_path_factory.mktemp("mux")
+    source = folder / "birow_r272__pmux2i_1.mag"
+    target = folder / f"{MUX}.mag"
+    assert main(["generate", str(ROOT / "cells/pmux2i_1"), "--template", ROWS272, "--rules", RULES,
+                 "--out", str(source)]) == 0
+    assert main(["retarget", str(source), "--from", ROWS272, "--to", ROWS333, "--rules", RULES,
+                 "--out", str(target)]) == 0
+    return target
+
+
+@pytest.fixture(scope="module")
+def tuned(placed):
+    """The mux with its pass devices at 0.625 um and its hvt pfet at 0.75 um, as birow tune writes it."""
+    out = placed.with_name(f"{MUX}.tuned.mag")
+    assert main(["tune", str(placed), "--tuning", str(BOTH), "--template", ROWS333, "--rules", RULES,
+                 "--out", str(out)]) == 0
+    return out
+
+
+def gates(mag, rows333, model):
+    return sorted(device.rect for device in recover(mag, rows333, "case").devices if device.model == model)
+
+
+def assert_widened(before, after, rows333, model, to):
+    """Every gate of model is `to` wide at the same x, its rail-side edge where it was."""
+    old, new = gates(before, rows333, model), gates(after, rows333, model)
+    assert [(r.x0, r.x1) for r in new] == [(r.x0, r.x1) for r in old]
+    if model.startswith("n"):
+        assert [r.y0 for r in new] == [r.y0 for r in old]
+    else:
+        assert [r.y1 for r in new] == [r.y1 for r in old]
+    assert [round(r.height * UNIT_UM, 4) for r in new] == [to] * len(old)
+
+
+def one_error_line(capsys):
+    lines = capsys.readouterr().err.splitlines()
+    assert len(lines) == 1, lines
+    return lines[0]
+
+
+# widening the mux
+
+@pytest.mark.xfail(strict=True, raises=BirowError,
+                   reason="the placed mux has its pass gates' poly contacts at 1.185 um, 0.165 um above a 0.65 um "
+                          "strip, so licon.14 stops the pass devices at 0.625 um; the contacts come from "
+                          "cells/pmux2i_1/sticks.toml and the placer")
+def test_pass_devices_widened_to_065(placed, rows333, rules):
+    before = magfile.read(placed)
+    after = tune(before, rows333, rules, load_tuning(PASS_065), placed)
+    assert_widened(before, after, rows333, "nfet_01v8_lvt", 0.65)
+
+
+def test_pass_devices_and_pfet_widened(placed, tuned, rows333):
+    before, after = magfile.read(placed), magfile.read(tuned)
+    assert_widened(before, after, rows333, "nfet_01v8_lvt", 0.625)
+    assert_widened(before, after, rows333, "pfet_01v8_hvt", 0.75)
+    for model in ("nfet_01v8", "pfet_01v8"):
+        assert gates(after, rows333, model) == gates(before, rows333, model)
+
+
+def test_pass_strip_grows_away_from_vgnd(placed, tuned, rows333):
+    strips = [recover(magfile.read(path), rows333, path).strips for path in (placed, tuned)]
+    old, new = ([s.rect for s in found if any(d.model == "nfet_01v8_lvt" for d in s.devices)] for found in strips)
+    assert new == [Rect(old[0].x0, old[0].y0, old[0].x1, old[0].y0 + 125)]
+
+
+def test_grown_gates_hold_no_poly(tuned, rules):
+    mag = magfile.read(tuned)
+    transistors = [rect for _, rect in mag.rects(*TRANSISTORS)]
+    poly = [rect for _, rect in mag.rects("poly", "polycont")]
+    assert not [(g, p) for g in transistors for p in poly
+                if min(g.x1, p.x1) > max(g.x0, p.x0) and min(g.y1, p.y1) > max(g.y0, p.y0)]
+
+    # the endcap past each pass gate's new edge
+    endcap = rules.named("poly.8")
+    for gate in (rect for _, rect in mag.rects("nmoslvt")):
+        assert any(p.x0 <= gate.x0 and gate.x1 <= p.x1 and p.y0 == gate.y1 and p.height >= endcap for p in poly)
+
+
+def test_tuned_mux_keeps_the_rest(placed, tuned):
+    before, after = magfile.read(placed), magfile.read(tuned)
+    for layer in ("ndiffc", "pdiffc", "polycont", "locali", "viali", "metal1", "nwell", "pwell"):
+        assert after.layers[layer] == before.layers[layer], layer
+    assert after.labels == before.labels
+    assert after.properties == before.properties
+    assert after.header == [f"# generated by: birow tune {placed} --tuning {BOTH} --template {ROWS333} "
+                            f"--rules {RULES} --out {tuned}"]
+
+
+def test_tune_keeps_the_header(placed, rows333, rules):
+    before = magfile.read(placed)
+    assert tune(before, rows333, rules, load_tuning(BOTH), placed).header == before.header
+
+
+def test_mask_hints_drawn_again(placed, rows333, rules):
+    mag = magfile.read(placed)
+    mag.properties = [(key, "0 0 1 1" if key.startswith("MASKHINTS_") else value) for key, value in mag.properties]
+    after = tune(mag, rows333, rules, load_tuning(BOTH), placed)
+    assert after.properties == magfile.read(placed).properties
+
+
+# how far each device can go: the widest W that tune takes, and the rule that stops the next grid step
+
+def nwell_lowered(mag, rows333):
+    """The nwell edge drawn 0.415 um lower than the template's, at 1.25 um."""
+    low = rows333.nwell_edge - 83
+    mag.layers["nwell"] = [replace(rect, y0=low) for rect in mag.layers["nwell"]]
+    mag.layers["pwell"] = [replace(rect, y1=low) for rect in mag.layers["pwell"]]
+
+
+def pass_contacts_dropped(mag, rows333):
+    """No poly contacts on the pass gates' pads, which leaves the poly of the pads next to the strip."""
+    strip = next(s.rect for s in recover(mag, rows333, "case").strips
+                 if any(d.model == "nfet_01v8_lvt" for d in s.devices))
+    mag.layers["polycont"] = [r for r in mag.layers["polycont"] if not strip.x0 <= r.x0 < r.x1 <= strip.x1]
+
+
+def poly_lengthened(mag, rows333):
+    """The nfet's poly reaching 0.175 um further up, to 1.075 um."""
+    mag.layers["poly"] = [replace(r, y1=215) if r.y1 == 180 else r for r in mag.layers["poly"]]
+
+
+def widest(mag, rows333, rules, model, w):
+    """(widest W in um that tune takes, the error at one grid unit more), searching W from w up to the row height."""
+    def error(to):
+        try:
+            tune(mag, rows333, rules, Tuning("case.toml", (Widening(1, model, w, to, "limit"),)), "case.mag")
+        except BirowError as found:
+            return found.message
+        return None
+
+    good, bad = w, rows333.height
+    while bad - good > 1:
+        middle = (good + bad) // 2
+        good, bad = (middle, bad) if error(middle) is None else (good, middle)
+    return round(good * UNIT_UM, 4), error(good + 1)
+
+
+@pytest.mark.parametrize("cell, change, model, w, to, device, rule", [
+    ("mux", None, "nfet_01v8_lvt", 0.42, 0.625, "(1.410, 0.370)", "under the 0.19 um of licon.14"),
+    ("mux", None, "pfet_01v8_hvt", 0.42, 0.85, "(2.895, 2.465)",
+     "under the 0.37 um that hvtp.2 and hvtp.3 leave for the hvtp band"),
+    ("mux", None, "nfet_01v8", 0.65, 0.76, "(2.895, 0.235)", "under the 0.19 um of licon.14"),
+    ("mux", None, "pfet_01v8", 0.42, 1.175, "(0.460, 2.600)", "less than 0.18 um of nwell around its diffusion "
+                                                              "(difftap.8)"),
+    ("mux", nwell_lowered, "nfet_01v8_lvt", 0.42, 0.54, "(1.410, 0.370)", "under the 0.34 um of difftap.9"),
+    ("mux", pass_contacts_dropped, "nfet_01v8_lvt", 0.42, 0.66, "(1.410, 0.370)",
+     "from other poly at (1.135, 1.105) um, under the 0.075 um of poly.4"),
+    ("stacked", None, "nfet_01v8", 0.42, 0.535, "(0.500, 0.235)",
+     "leaves less than 0.13 um of its poly past the diffusion (poly.8)"),
+    ("stacked", poly_lengthened, "nfet_01v8", 0.42, 0.645, "(0.500, 0.235)",
+     "from the ndiff at (0.200, 1.150) um, under the 0.27 um of difftap.3"),
+], ids=["pass-licon.14", "hvt-hvtp", "restore-licon.14", "select-difftap.8", "difftap.9", "poly.4", "poly.8",
+        "difftap.3"])
+def test_one_grid_unit_past_the_rules(cell, change, model, w, to, device, rule, placed, rows333, rules):
+    mag = magfile.read(placed if cell == "mux" else STACKED)
+    if change:
+        change(mag, rows333)
+    found, error = widest(mag, rows333, rules, model, int(round(w / UNIT_UM)))
+    assert found == to
+    assert error.startswith(f"widen[1]: the {model} W {w:g} um at {device} um, widened to {to + UNIT_UM:g} um")
+    assert rule in error
+
+
+def test_strip_shared_with_a_device_not_listed(placed, rows333, rules):
+    mag = magfile.read(placed)
+    second = max(mag.layers["nmoslvt"])
+    mag.layers["nmoslvt"].remove(second)
+    mag.layers["nmos"].append(second)
+    with pytest.raises(BirowError) as error:
+        tune(mag, rows333, rules, load_tuning(PASS), placed)
+    assert error.value.path == str(PASS)
+    assert "widen[1]: the nfet_01v8_lvt W 0.42 um at (1.410, 0.370) um" in error.value.message
+    assert "shares its diffusion with the nfet_01v8 W 0.42 um at (1.840, 0.370) um, which is not listed" \
+        in error.value.message
+
+
+def test_entry_matching_no_device(placed, rows333, rules):
+    with pytest.raises(BirowError) as error:
+        tune(magfile.read(placed), rows333, rules, load_tuning(NOTHING), placed)
+    assert error.value.path == str(NOTHING)
+    assert error.value.message == f"widen[2] lists nfet_01v8_lvt W 0.5 um, and {MUX} has none"
+
+
+# tuning.toml
+
+def test_tuning_read():
+    tuning = load_tuning(BOTH)
+    assert tuning.path == str(BOTH)
+    assert [(e.name, e.model, e.w, e.to) for e in tuning.widen] == [("widen[1]", "nfet_01v8_lvt", 84, 125),
+                                                                    ("widen[2]", "pfet_01v8_hvt", 84, 150)]
+    assert all(entry.reason for entry in tuning.widen)
+
+
+@pytest.mark.parametrize("name, words", [
+    ("tune_garbled_w.toml", "field 'widen[1].w' must be a number, not '0.42 um'"),
+    ("tune_off_grid.toml", "field 'widen[1].to' = 0.652 is off the 0.005 um grid"),
+    ("tune_no_reason.toml", "missing field 'widen[1].reason'"),
+    ("tune_empty_reason.toml", "field 'widen[1].reason' must be a non-empty string"),
+    ("tune_unknown_model.toml", "field 'widen[1].model' 'sky130_fd_pr__nfet_01v8_lvt' is none of the devices"),
+    ("tune_not_wider.toml", "field 'widen[1].to' = 0.42 must be above w = 0.42"),
+    ("tune_unknown_field.toml", "unknown field 'widen[1].too'"),
+    ("tune_twice.toml", "field 'widen[2].w': widen[1] already lists nfet_01v8_lvt W 0.42 um"),
+    ("tune_garbled.toml", "not TOML"),
+    ("tune_missing.toml", "cannot read"),
+])
+def test_bad_tuning(name, words):
+    with pytest.raises(BirowError) as error:
+        load_tuning(CASES / name)
+    assert error.value.path == str(CASES / name)
+    assert words in error.value.message
+
+
+# target schematics
+
+def test_widened_schematic(tmp_path):
+    out = tmp_path / f"{MUX}.spice"
+    schematic.write_target(SOURCE_SPICE, MUX, out, "* widened", PASS_065)
+    source = schematic.read_subckt(SOURCE_SPICE)[2]
+    widened = schematic.read_subckt(out)[2]
+    changed = [(old, new) for old, new in zip(source, widened, strict=True) if old != new]
+    assert changed == [(line, line.replace("w=0.42", "w=0.65")) for line in source if line.startswith("Xpass")]
+    assert [(name, w) for name, _, w, _ in schematic.devices(out) if name.startswith("Xpass")] == [
+        ("Xpass0", 0.65), ("Xpass1", 0.65)]
+
+
+def test_schematic_entry_matching_no_device(tmp_path):
+    with pytest.raises(BirowError) as error:
+        schematic.write_target(SOURCE_SPICE, MUX, tmp_path / "out.spice", "* widened", NOTHING)
+    assert error.value.path == str(NOTHING)
+    assert error.value.message == f"widen[2] lists nfet_01v8_lvt W 0.5 um, and {SOURCE_SPICE} has none"
+    assert not (tmp_path / "out.spice").exists()
+
+
+# device invariants
+
+def test_devices_match_with_tuning(tuned, rows333):
+    assert device_problems(tuned, SOURCE_SPICE, rows333, BOTH) == []
+
+
+def test_devices_fail_without_tuning(tuned, rows333):
+    assert device_problems(tuned, SOURCE_SPICE, rows333) == [
+        f"{tuned} has an extra nfet_01v8_lvt W=0.625 L=0.15 um",
+        f"{tuned} has an extra nfet_01v8_lvt W=0.625 L=0.15 um",
+        f"{tuned} has an extra pfet_01v8_hvt W=0.75 L=0.15 um",
+        f"{tuned} is missing the nfet_01v8_lvt W=0.42 L=0.15 um of {SOURCE_SPICE}",
+        f"{tuned} is missing the nfet_01v8_lvt W=0.42 L=0.15 um of {SOURCE_SPICE}",
+        f"{tuned} is missing the pfet_01v8_hvt W=0.42 L=0.15 um of {SOURCE_SPICE}"]
+
+
+def test_widened_device_not_listed(tuned, rows333):
+    assert device_problems(tuned, SOURCE_SPICE, rows333, PASS) == [
+        f"{tuned} has an extra pfet_01v8_hvt W=0.75 L=0.15 um",
+        f"{tuned} is missing the pfet_01v8_hvt W=0.42 L=0.15 um of {SOURCE_SPICE}"]
+
+
+def test_listed_device_left_narrow(placed, rows333):
+    assert device_problems(placed, SOURCE_SPICE, rows333, BOTH) == [
+        f"{placed} has the nfet_01v8_lvt W=0.42 L=0.15 um that widen[1] of {BOTH} widens to W=0.625 um",
+        f"{placed} has the nfet_01v8_lvt W=0.42 L=0.15 um that widen[1] of {BOTH} widens to W=0.625 um",
+        f"{placed} has the pfet_01v8_hvt W=0.42 L=0.15 um that widen[2] of {BOTH} widens to W=0.75 um"]
+
+
+def test_listed_device_not_in_schematic(tuned, rows333):
+    problems = device_problems(tuned, SOURCE_SPICE, rows333, NOTHING)
+    assert problems[0] == f"{NOTHING} lists nfet_01v8_lvt W 0.5 um in widen[2], and {SOURCE_SPICE} has none"
+
+
+# the command
+
+def tune_command(mag, tuning, out):
+    return ["tune", str(mag), "--tuning", str(tuning), "--template", ROWS333, "--rules", RULES, "--out", str(out)]
+
+
+def test_tune_replaces_old_output(placed, rows333, tmp_path, capsys):
+    out = tmp_path / "views" / f"{MUX}.mag"
+    out.parent.mkdir()
+    out.write_text("left from an earlier run\n")
+    assert main(tune_command(placed, BOTH, out)) == 0
+    assert capsys.readouterr().err == ""
+    assert_widened(magfile.read(placed), magfile.read(out), rows333, "nfet_01v8_lvt", 0.625)
+    assert list(tmp_path.rglob("*.partial")) == []
+
+
+@pytest.mark.parametrize("tuning, words", [
+    (PASS_065, ["widen[1]: the nfet_01v8_lvt W 0.42 um at (1.410, 0.370) um, widened to 0.65 um", "licon.14"]),
+    (NOTHING, ["widen[2] lists nfet_01v8_lvt W 0.5 um"]),
+    (CASES / "tune_no_reason.toml", ["missing field 'widen[1].reason'"]),
+    (CASES / "tune_garbled_w.toml", ["field 'widen[1].w'"]),
+], ids=lambda value: Path(value).stem if isinstance(value, Path) else None)
+def test_failing_tune_leaves_no_output(tuning, words, placed, tmp_path, capsys):
+    out = tmp_path / "views" / f"{MUX}.mag"
+    out.parent.mkdir()
+    out.write_text("left from an earlier run\n")
+    assert main(tune_command(placed, tuning, out)) == 1
+    line = one_error_line(capsys)
+    assert line.startswith(f"birow: {tuning}: ")
+    for word in words:
+        assert word in line
+    assert not out.exists()
+    assert list(tmp_path.rglob("*.partial")) == []
+
+
+def test_tune_output_that_is_its_input(placed, tmp_path, capsys):
+    cell = tmp_path / f"{MUX}.mag"
+    cell.write_text(placed.read_text())
+    assert main(tune_command(cell, BOTH, cell)) == 1
+    assert one_error_line(capsys).startswith(f"birow: {cell}: ")
+    assert cell.read_text() == placed.read_text()
+
+
+@pytest.mark.parametrize("tuning, code", [(PASS_065, 0), (NOTHING, 1)], ids=["good", "matches-nothing"])
+def test_schematic_command_with_tuning(tuning, code, tmp_path, capsys):
+    out = tmp_path / "views" / f"{MUX}.spice"
+    out.parent.mkdir()
+    out.write_text("left from an earlier run\n")
+    argv = ["schematic", str(SOURCE_SPICE), "--cell", MUX, "--tuning", str(tuning), "--out", str(out)]
+    assert main(argv) == code
+    if code:
+        assert one_error_line(capsys).startswith(f"birow: {tuning}: widen[2]")
+        assert not out.exists()
+    else:
+        assert "w=0.65" in out.read_text()
+    assert list(tmp_path.rglob("*.partial")) == []

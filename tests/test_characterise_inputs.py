@@ -61,7 +61,7 @@ def test_load_grid_committed():
     found = load_grid(ROOT / "templates/grid.toml")
     assert len(found.slews) == 7 and len(found.loads) == 7
     assert found.specify == (2, 2)
-    assert found.settle == 20.0
+    assert found.settle == 1000.0
 
 
 def test_load_grid(tmp_path):

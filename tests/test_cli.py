@@ -158,9 +158,8 @@ BAD_RUNS = [
     pytest.param(["verilog", "--cell", INV, "--schematic", str(CASES / "char_missing.spice"), "--grid", GRID,
                   "--out", "{out}"],
                  str(CASES / "char_missing.spice"), id="verilog"),
-    pytest.param(["kit", "--ours", str(CASES / "kit_missing.lib"), "--kit", str(CASES / "kit_nokit.lib"),
-                  "--cell", INV, "--kit-cell", "nokit__inv_1", "--slew", "0.03903", "--load", "0.00894",
-                  "--out", "{out}"],
+    pytest.param(["kit", str(ROOT / "doc/reports/kit_comparison.toml"), "--ours", str(CASES / "kit_missing.lib"),
+                  "--kit", str(CASES / "kit_nokit.lib"), "--run", "{run}", "--out", "{out}"],
                  str(CASES / "kit_missing.lib"), id="kit"),
 ]
 

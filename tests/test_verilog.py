@@ -57,7 +57,8 @@ def test_write_last_index(tt_library, tmp_path):
     out = tmp_path / "inv.v"
     verilog.write(INV, ["A", "VGND", "VNB", "VPB", "VPWR", "Y"], load_logic(ROOT / "cells/inv_1/logic.toml"),
                   tt_library, TT_LIB, (6, 6), out, "test")
-    assert SPECIFY.findall(out.read_text()) == [("A", "Y", "1.524", "1.111")]
+    rise, fall = (liberty.timing_table(tt_library, INV, "Y", "A", kind, TT_LIB).at(6, 6) for kind in ("cell_rise", "cell_fall"))
+    assert SPECIFY.findall(out.read_text()) == [("A", "Y", f"{rise:.3f}", f"{fall:.3f}")]
 
 
 def test_write_tap(tmp_path):

@@ -1,0 +1,195 @@
+"""Our pass mux beside the kit's hd mux2i_1 in one ngspice deck at 0.6 V, one process for each corner."""
+
+import math
+import os
+import re
+import shutil
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+from birow.errors import BirowError, read_text
+from birow.ngspice import FAILURES, PROCESSES, kit_models
+
+KIT_NETLIST = "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+PLACEHOLDERS = ("@PDK_ROOT@", "@PROCESS@", "@NETLIST@")
+SIDES = ("ours", "kit")
+DONE = "kit bench finished"
+LINE = re.compile(r"^\s*((?:ours|kit)_\w+)\s*=(.*)$")
+FAILED_MEASURE = re.compile(r"^\s*error: measure\s", re.I)
+FIELDS = ("deck", "netlist", "kit_cell", "processes")
+
+
+@dataclass(frozen=True)
+class Figure:
+    name: str
+    label: str
+    unit: str
+    scale: float
+    may_be_never: bool = False
+
+
+FIGURES = (Figure("delay_fall", "delay, A0 rising to Y falling", "ns", 1e9, True),
+           Figure("delay_rise", "delay, A0 falling to Y rising", "ns", 1e9, True),
+           Figure("energy", "energy per cycle of A0", "fJ", 1e15),
+           Figure("leakage_000", "leakage, S A1 A0 = 000", "pW", 1e12),
+           Figure("leakage_001", "leakage, S A1 A0 = 001", "pW", 1e12),
+           Figure("leakage_110", "leakage, S A1 A0 = 110", "pW", 1e12))
+
+
+@dataclass(frozen=True)
+class Bench:
+    deck: Path
+    netlist: Path
+    kit_cell: str
+    processes: tuple
+
+
+def load_bench(path, entry, where):
+    if not isinstance(entry, dict):
+        raise BirowError(path, f"{where} must be a table")
+    unknown = set(entry) - set(FIELDS)
+    if unknown:
+        raise BirowError(path, f"{where}: unknown field '{sorted(unknown)[0]}'")
+    for name in ("deck", "netlist", "kit_cell"):
+        if not isinstance(entry.get(name), str) or not entry[name].strip():
+            raise BirowError(path, f"{where}: field '{name}' must be a path or name, not {entry.get(name)!r}")
+    processes = entry.get("processes")
+    if not isinstance(processes, list) or not processes or any(process not in PROCESSES for process in processes) \
+            or len(set(processes)) != len(processes):
+        raise BirowError(path, f"{where}: field 'processes' must list some of {', '.join(PROCESSES)} once each, "
+                               f"not {processes!r}")
+    return Bench(Path(entry["deck"]), Path(entry["netlist"]), entry["kit_cell"], tuple(processes))
+
+
+def fill(text, deck, pdk_root, process, netlist):
+    for placeholder in PLACEHOLDERS:
+        if placeholder not in text:
+            raise BirowError(deck, f"holds no {placeholder}")
+    return text.replace("@PDK_ROOT@", str(pdk_root)).replace("@PROCESS@", process).replace("@NETLIST@", str(netlist))
+
+
+def read_log(log):
+    # ngspice ends its progress lines with a bare carriage return, which must not count as a line of its own
+    with open(log, errors="replace", newline="") as handle:
+        return handle.read()
+
+
+def parse(log, text):
+    """{(side, figure): value in SI units, or None for never}. Every figure of both sides must be printed once."""
+    found = {}
+    for number, line in enumerate(text.split("\n"), start=1):
+        match = LINE.match(line)
+        if match:
+            found.setdefault(match.group(1), []).append((number, match.group(2).strip()))
+    figures = {}
+    for side in SIDES:
+        for figure in FIGURES:
+            name = f"{side}_{figure.name}"
+            lines = found.get(name, [])
+            if len(lines) != 1:
+                raise BirowError(log, f"{name} is printed {len(lines)} times, not once")
+            number, word = lines[0]
+            if word == "never" and figure.may_be_never:
+                figures[side, figure.name] = None
+                continue
+            try:
+                value = float(word)
+            except ValueError:
+                value = math.nan
+            if not math.isfinite(value):
+                allowed = "a number or never" if figure.may_be_never else "a number"
+                raise BirowError(log, f"line {number}: {name} = {word!r} is not {allowed}")
+            figures[side, figure.name] = value
+    return figures
+
+
+def check(log, text, returncode):
+    if returncode != 0:
+        raise BirowError(log, f"ngspice exited with {returncode}")
+
+    # A measurement that finds no crossing reports an error, which the deck prints as never.
+    for failure in FAILURES.finditer(text):
+        if not FAILED_MEASURE.match(failure.group(0)):
+            raise BirowError(log, f"ngspice said: {failure.group(0).strip()}")
+    if DONE not in text:
+        raise BirowError(log, "ngspice did not reach the end of the deck")
+
+
+def run(bench, cell, folder):
+    """{process: figures} from one ngspice process for each corner, all started together."""
+    kit_models()
+    pdk_root = Path(os.environ["PDK_ROOT"])
+    kit_netlist = pdk_root / "sky130A" / KIT_NETLIST
+    for path in (bench.netlist, kit_netlist):
+        if not path.is_file():
+            raise BirowError(path, "missing")
+    text = read_text(bench.deck)
+    for name in (cell, bench.kit_cell):
+        if not re.search(rf"^x\S*\s.*\s{re.escape(name)}\s*$", text, re.M | re.I):
+            raise BirowError(bench.deck, f"instantiates no {name}")
+    if shutil.which("ngspice") is None:
+        raise BirowError("ngspice", "not on PATH")
+
+    folder = Path(folder)
+    started = []
+    try:
+        for process in bench.processes:
+            place = folder / process
+            if place.exists():
+                shutil.rmtree(place)
+            place.mkdir(parents=True)
+            (place / "bench.spice").write_text(fill(text, bench.deck, pdk_root, process, bench.netlist.resolve()))
+            with open(place / "ngspice.log", "w") as handle:
+                started.append(subprocess.Popen(["ngspice", "-b", "bench.spice"], cwd=place, stdout=handle,
+                                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
+                                                env=dict(os.environ, OMP_NUM_THREADS="1")))
+        codes = [process.wait() for process in started]
+    except BaseException:
+        for process in started:
+            process.kill()
+            process.wait()
+        raise
+
+    results = {}
+    for process, code in zip(bench.processes, codes):
+        log = folder / process / "ngspice.log"
+        log_text = read_log(log)
+        check(log, log_text, code)
+        results[process] = parse(log, log_text)
+    return results
+
+
+def shown(figure, value):
+    return "never" if value is None else f"{value * figure.scale:.4g}"
+
+
+def section(bench, cell, results):
+    """The lines of the ngspice subsection, its table last."""
+    processes = _listed([f"`{process}`" for process in bench.processes])
+    lines = ["## At 0.6 V in ngspice",
+             "",
+             f"The kit install holds netlists of the hd library only, so our extracted cell (`{bench.netlist}`) runs "
+             f"here beside `{bench.kit_cell}` in one ngspice deck (`{bench.deck}`). The deck is run at VPWR 0.6 V and "
+             f"25 C with the kit's {processes} models, one process for each. Both cells share ideal inputs and each "
+             "drives 2 fF. With S and A1 low, A0 rises and falls once with 5 ns edges, and each edge of Y gets 1 us, "
+             "the vector time of signoff's logic check.",
+             "A delay runs from A0 at 50% to Y at 50%, and `never` means that Y did not cross 50% within its 1 us. "
+             "The energy is what the cell's own VPWR and VPB gave over the 2 us cycle, and each leakage is the power "
+             "they give at the DC point of the state named by S A1 A0.",
+             "Note that in the kit's models `sf` makes the nfets faster than `tt` and the pfets slower, and `fs` "
+             "the reverse, and that the 0.6 V corners are where our mux is known to miss its levels "
+             "(pmux2i_1 notes, \"What does not meet the specification\").",
+             "",
+             f"| corner | figure | {cell} | {bench.kit_cell} |",
+             "|---|---|---:|---:|"]
+    for process in bench.processes:
+        figures = results[process]
+        for figure in FIGURES:
+            lines.append(f"| {process} | {figure.label} ({figure.unit}) | {shown(figure, figures['ours', figure.name])} "
+                         f"| {shown(figure, figures['kit', figure.name])} |")
+    return lines
+
+
+def _listed(items):
+    return items[0] if len(items) == 1 else ", ".join(items[:-1]) + " and " + items[-1]

@@ -9,7 +9,7 @@ from dataclasses import dataclass, field
 from birow.errors import BirowError
 from birow.magfile import UNIT_UM, Port, Rect
 from birow.place import place
-from birow.sticks import MODELS, PortLabel, Shape, StickCell, planes_of, roots
+from birow.sticks import MODELS, PortLabel, Shape, StickCell, planes_of, role_of, roots
 from birow.template import load_toml, to_units
 
 CONTACT = 34            # licon, mcon: 0.17 um
@@ -19,7 +19,6 @@ PSDM_ENCLOSURE = 25     # psdm.5a: the 0.125 um of p implant that Magic grows ar
 TAP_AREA = 2805         # nsd.10b, psd.10b: 0.07011 um2 of tap diffusion
 DEVICE_WIDTH = 84       # difftap.2: 0.42 um, the least W of a transistor
 RAILS = ("VGND", "VPWR")
-CONTACT_LAYERS = ("ndiffc", "pdiffc", "polycont", "psubdiffcont", "nsubdiffcont", "viali", "via1")
 
 
 def _subtract(rect, cut):
@@ -569,17 +568,7 @@ class Drawing:
         if missing:
             raise BirowError(self.path, f"ports {', '.join(missing)} reach no li1")
 
-        shapes = []
-        for layer, rect in self.painter.tiles:
-            if layer in ("nwell", "pwell"):
-                role = "well"
-            elif layer in MODELS.values():
-                role = "device"
-            elif layer in CONTACT_LAYERS:
-                role = "contact"
-            else:
-                role = "wire"
-            shapes.append(Shape(layer, rect, role))
+        shapes = [Shape(layer, rect, role_of(layer)) for layer, rect in self.painter.tiles]
         return StickCell(name=f"{library}__{d.name}", width=self.width, height=self.height, shapes=shapes, devices=[],
                          strips=[], pins=labels, ports=port_map, lef_class=d.lef_class, lef_symmetry=d.symmetry,
                          site=self.template.site)

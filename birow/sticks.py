@@ -68,6 +68,17 @@ CONDUCTORS = {
 }
 
 
+def role_of(layer):
+    """device, contact, well or wire: how the placer treats a Magic type."""
+    if layer in TRANSISTORS:
+        return "device"
+    if layer in CONTACTS:
+        return "contact"
+    if layer in WELLS:
+        return "well"
+    return "wire"
+
+
 def planes_of(layer):
     return frozenset(name for name, members in PLANES.items() if layer in members)
 
@@ -206,15 +217,7 @@ def recover(mag, template, path, name=None):
         for rect in rects:
             if is_rail(layer, rect, box.y1, template):
                 continue
-            if layer in TRANSISTORS:
-                role = "device"
-            elif layer in CONTACTS:
-                role = "contact"
-            elif layer in WELLS:
-                role = "well"
-            else:
-                role = "wire"
-            shapes.append(Shape(layer, rect, role))
+            shapes.append(Shape(layer, rect, role_of(layer)))
 
     # devices: one gate per group of touching transistor tiles
     devices = []

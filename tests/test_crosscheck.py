@@ -10,6 +10,7 @@ from pathlib import Path
 import pytest
 
 from birow import liberty
+from printed import printed
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "tests/cases/inv_1_crosscheck.spice"
@@ -26,7 +27,6 @@ POINT = (2, 2)              # (slew index, load index) of SLEW and LOAD in the L
 # every figure the deck prints, in SI units
 NAMES = ("delay_fall", "delay_rise", "slew_rise", "slew_fall", "charge_a_rise", "charge_a_standing",
          "energy_fall", "energy_rise", "standing_fall", "standing_rise", "leakage_a0", "vy_a0", "leakage_a1", "vy_a1")
-LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 ERRORS = re.compile(r"(?im)^.*\b(error|failed|no such vector|not available)\b.*$")
 
 # Tolerances: shares of our Liberty's value. Each lets through the gap between two careful simulations of the same
@@ -62,24 +62,7 @@ def fill(text, pdk_root, netlist):
 
 
 def parse(text, names):
-    """{name: value} of the deck's `name = value` lines; each name must be printed once, as a finite number."""
-    found = {}
-    for line in text.splitlines():
-        match = LINE.match(line)
-        if match:
-            found.setdefault(match.group(1), []).append(match.group(2))
-    figures = {}
-    for name in names:
-        values = found.get(name, [])
-        if len(values) != 1:
-            raise AssertionError(f"the deck printed {name} {len(values)} times, not once")
-        try:
-            figures[name] = float(values[0])
-        except ValueError:
-            raise AssertionError(f"the deck printed {name} = {values[0]!r}, not a number") from None
-        if not math.isfinite(figures[name]):
-            raise AssertionError(f"the deck printed {name} = {values[0]}")
-    return figures
+    return printed(text, names, "the deck")
 
 
 @pytest.fixture(scope="module")

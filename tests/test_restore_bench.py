@@ -1,6 +1,5 @@
 """The restore bench at fs_025C_0v60 with plain ngspice, on a mux whose keeper hides a weak pass device and on pmux2i_1."""
 
-import math
 import os
 import re
 import shutil
@@ -8,6 +7,7 @@ import subprocess
 from pathlib import Path
 
 import pytest
+from printed import printed
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches/restore.spice"
@@ -25,7 +25,6 @@ FIGURES = ("vm_v", "pass_high_v", "margin_frac", "settle_ns")
 MAY_FAIL = ("rise_data0", "rise_data1", "rise_select1", "rise_select0",
             "fall_data0", "fall_data1", "fall_select1", "fall_select0")
 FORCING = re.compile(r"(?i)^vforce\w*\s")
-LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 ERRORS = re.compile(r"(?im)^.*\b(error|failed|no such vector|not available|undefined)\b.*$")
 FAILED_MEASURE = re.compile(r"(?i)^\s*(?:error: measure\s+(\w+)\s|\.?meas\w*\s+\w+\s+(\w+)\s.*failed!)")
 
@@ -50,24 +49,7 @@ def without_forcing(deck):
 
 
 def parse(text, names):
-    """{name: value} of the `name = value` lines; each name must be printed once, as a finite number."""
-    found = {}
-    for line in text.splitlines():
-        match = LINE.match(line)
-        if match:
-            found.setdefault(match.group(1), []).append(match.group(2))
-    figures = {}
-    for name in names:
-        values = found.get(name, [])
-        if len(values) != 1:
-            raise AssertionError(f"the bench printed {name} {len(values)} times, not once")
-        try:
-            figures[name] = float(values[0])
-        except ValueError:
-            raise AssertionError(f"the bench printed {name} = {values[0]!r}, not a number") from None
-        if not math.isfinite(figures[name]):
-            raise AssertionError(f"the bench printed {name} = {values[0]}")
-    return figures
+    return printed(text, names, "the bench")
 
 
 def unexpected_errors(log):

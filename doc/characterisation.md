@@ -45,12 +45,12 @@ The Verilog `specify` delays are the typical corner's `cell_rise` and `cell_fall
 
 ## Cost
 
-Measured with `/usr/bin/time` on `birow characterise`, one ngspice start per cell and corner:
+Measured with `/usr/bin/time` on `birow characterise` with the 1 us windows, one ngspice start per cell and corner:
 
 | cell | runs a corner | `tt_025C_1v80` | `ss_100C_1v60` |
 |---|---|---|---|
-| `inv_1` | 49 transients, 2 operating points | 12.3 s wall, 12.2 s CPU | 10.0 s wall, 10.0 s CPU |
-| `pmux2i_1` | 294 transients (3 arcs, 2 side states each), 8 operating points | 43.2 s wall, 42.4 s CPU | 46.0 s wall, 43.2 s CPU |
+| `inv_1` | 49 transients, 2 operating points | 7.6 s wall, 7.6 s CPU | 7.7 s wall, 7.7 s CPU |
+| `pmux2i_1` | 294 transients (3 arcs, 2 side states each), 8 operating points | 29.1 s wall, 29.1 s CPU | 31.3 s wall, 31.2 s CPU |
 
 About 8 s of each is the model load.
 

@@ -245,7 +245,8 @@ failure below is fixed at its cause, and the test named with it fails on the old
      - An unknown layer let through by ``magfile.read`` passed every test.
      - The reader's own test names the line of the unknown layer.
      - ``tests/test_magfile.py``
-     - Fixed. The fault was tried by hand on a scratch copy, where the test failed.
+     - Fixed. With that ``raise`` replaced by ``pass`` in a scratch copy of the tree,
+       the new test fails.
 
 Review of the plan for the central cells and the block
 ------------------------------------------------------

@@ -1,4 +1,4 @@
-"""inv_1 at tt_025C_1v80 against a hand-written ngspice deck that shares no code with the characteriser."""
+"""inv_1 at tt_025C_1v80 against a standalone ngspice deck that shares no code with the characteriser."""
 
 import math
 import os

@@ -1,4 +1,4 @@
-* birow_r333__inv_1 at tt_025C_1v80, cross-check of one Liberty entry of each kind, written by hand
+* birow_r333__inv_1 at tt_025C_1v80, cross-check of one Liberty entry of each kind, measured with ngspice's own meas and op
 *
 * Table point (2,2): input slew 0.08782 ns (20%-80%), load 0.01854 pF on Y.
 * A straight ramp whose 20%-80% time is 0.08782 ns runs 0% to 100% in 0.08782/0.6 = 0.1463667 ns,

@@ -56,7 +56,7 @@ About 8 s of each is the model load.
 
 ## Cross-check
 
-`tests/test_crosscheck.py` runs a hand-written ngspice deck (`tests/cases/inv_1_crosscheck.spice`) on the extracted `inv_1` at `tt_025C_1v80` and slew and load index 2. It measures with ngspice's own `meas` and `op` and shares no code with the characteriser. Its figures against the committed Liberty, from a run of the deck after the windows were set to 1 us:
+`tests/test_crosscheck.py` runs a standalone ngspice deck (`tests/cases/inv_1_crosscheck.spice`) on the extracted `inv_1` at `tt_025C_1v80` and slew and load index 2. It measures with ngspice's own `meas` and `op` and shares no code with the characteriser. Its figures against the committed Liberty, from a run of the deck after the windows were set to 1 us:
 
 | figure | Liberty | deck | difference | bound |
 |---|---|---|---|---|

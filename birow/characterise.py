@@ -2,14 +2,14 @@
 
 import json
 import math
-import os
 from dataclasses import dataclass
 from pathlib import Path
 
 from birow import measure
-from birow.errors import BirowError, read_text
+from birow.errors import BirowError
 from birow.function import parse, states
 from birow.ngspice import Session
+from birow.schematic import read_subckt
 from birow.template import load_toml
 
 SLEW_LOW, SLEW_HIGH = 0.2, 0.8
@@ -91,12 +91,10 @@ def load_grid(path):
 
 
 def subckt_ports(path, cell):
-    path = Path(path)
-    for line in read_text(path).splitlines():
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
-            return words[2:]
-    raise BirowError(path, f"no .subckt {cell}")
+    name, ports, _ = read_subckt(path)
+    if name != cell:
+        raise BirowError(path, f"no .subckt {cell}, only {name}")
+    return ports
 
 
 def node(port):
@@ -310,6 +308,4 @@ def characterise(netlist, cell, logic, grid, corner, folder):
 def write_json(result, out, header):
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
-    scratch = out.with_name(out.name + ".partial")
-    scratch.write_text(json.dumps({"generated_by": header, **result}, indent=1) + "\n")
-    os.replace(scratch, out)
+    out.write_text(json.dumps({"generated_by": header, **result}, indent=1) + "\n")

@@ -431,6 +431,4 @@ def write(sections, out, command, ours_path, kit_path, made_by):
 
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
-    scratch = out.with_name(out.name + ".partial")
-    scratch.write_text("\n".join(lines))
-    os.replace(scratch, out)
+    out.write_text("\n".join(lines))

@@ -2,7 +2,6 @@
 
 import json
 import math
-import os
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -303,9 +302,7 @@ def write(corner, tables, lefs, out, header, library):
     lines += ["}", ""]
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
-    scratch = out.with_name(out.name + ".partial")
-    scratch.write_text("\n".join(lines))
-    os.replace(scratch, out)
+    out.write_text("\n".join(lines))
 
 
 def _cell(data, lefs, supplies):

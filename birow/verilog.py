@@ -1,6 +1,5 @@
 """Verilog models: the cell's function, supply ports under USE_POWER_PINS, and specify delays from Liberty."""
 
-import os
 from pathlib import Path
 
 from birow import liberty
@@ -47,6 +46,4 @@ def write(cell, ports, logic, library, library_path, index, out, header):
     lines += ["endmodule", "`endcelldefine", ""]
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
-    scratch = out.with_name(out.name + ".partial")
-    scratch.write_text("\n".join(lines))
-    os.replace(scratch, out)
+    out.write_text("\n".join(lines))

@@ -12,7 +12,6 @@ from birow.ngspice import GROUND_PORTS, POWER_PORTS
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 ENERGIES = ("rise_power", "fall_power")
-FOOTPRINTS = {"inv": "inv", "buf": "buf", "conb": "conb"}
 
 
 # Reading
@@ -237,8 +236,8 @@ def _when(state):
 
 
 def footprint(cell):
-    function = cell.split("__")[-1].rsplit("_", 1)[0]
-    return FOOTPRINTS.get(function, function)
+    """The function without its drive, as in the kit: inv from birow_r333__inv_1."""
+    return cell.split("__")[-1].rsplit("_", 1)[0]
 
 
 def write(corner, tables, lefs, out, header, library):

@@ -453,11 +453,31 @@ class Drawing:
             # an input's pad reaches over its track, where its label goes
             track = tracks.get((column, net), y)
             self.painter.paint("polycont", Rect(x - half, y - half, x + half, y + half))
-            self.painter.paint("locali", Rect(x - half - self.li_end, min(y, track) - half, x + half + self.li_end,
-                                              max(y, track) + half), under=True)
-            self.wires.setdefault((column, net), []).append((min(y, track) - half, max(y, track) + half))
+            left, right, ends = self.li_end, self.li_end, 0
+            busy = [self.li_busy(side, net, y) for side in (column - 1, column + 1)]
+            if busy == [True, False]:
+                left, ends = 0, self.li_end
+            elif busy == [False, True]:
+                right, ends = 0, self.li_end
+            self.painter.paint("locali", Rect(x - half - left, min(y, track) - half - ends, x + half + right,
+                                              max(y, track) + half + ends), under=True)
+            self.wires.setdefault((column, net), []).append((min(y, track) - half - ends, max(y, track) + half + ends))
             if (column, net) in tracks:
                 self.pins.append((net, x, track))
+
+    def li_busy(self, column, net, y):
+        """Whether another net's li1 on a neighbouring column comes within spacing of a pad at y. A pad keeps li.5's
+        enclosure on both of its sides along x only where both neighbours are clear or both are taken, and otherwise
+        takes it above and below instead and gives up the side that faces the other net (li.5 asks for two adjacent
+        sides in the kit's deck and for one direction in Magic's)."""
+        reach = self.half + self.li_end + self.li_space
+        for (other_column, other), spans in self.wires.items():
+            if other_column != column or other == net:
+                continue
+            low, high = min(a for a, _ in spans), max(b for _, b in spans)
+            if low < y + reach and y - reach < high:
+                return True
+        return False
 
     # routes: li1 or met1 along a y track, with the li1 of each column it joins reaching up or down to it
 

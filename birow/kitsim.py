@@ -178,8 +178,7 @@ def section(bench, cell, results):
              "The energy is what the cell's own VPWR and VPB gave over the 2 us cycle, and each leakage is the power "
              "they give at the DC point of the state named by S A1 A0.",
              "Note that in the kit's models `sf` makes the nfets faster than `tt` and the pfets slower, and `fs` "
-             "the reverse, and that the 0.6 V corners are where our mux is known to miss its levels "
-             "(pmux2i_1 notes, \"What does not meet the specification\").",
+             "the reverse.",
              "",
              f"| corner | figure | {cell} | {bench.kit_cell} |",
              "|---|---|---:|---:|"]

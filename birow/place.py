@@ -42,6 +42,7 @@ class Axis:
                            + [(v, v, frozenset(planes)) for v, planes in landmarks], key=lambda t: (t[0], t[1]))
         self.bands = []
         self.planes = []
+        self.hangs = {}          # (coordinate, plane) -> band that an edge there hangs from, whatever lies nearer
         for lo, hi, planes in intervals:
             if self.bands and lo <= self.bands[-1].high:
                 self.bands[-1].high = max(self.bands[-1].high, hi)
@@ -52,6 +53,10 @@ class Axis:
 
     def anchor(self, value, planes=ALL_PLANES):
         """(band index, offset from the band's low edge) for a coordinate on these planes."""
+        for plane in planes:
+            if (value, plane) in self.hangs:
+                index = self.hangs[value, plane]
+                return index, value - self.bands[index].low
         best = None
         for index, band in enumerate(self.bands):
             if not self.planes[index] & planes:
@@ -270,9 +275,36 @@ class Placer:
                 return True
         return False
 
+    def enclosures(self, shapes):
+        """(piece, contact) for each piece that meets a contact side on and is no wider than the rule for enclosing
+        it."""
+        contacts = [s for s in shapes if s.role == "contact"]
+        found = []
+        for piece in shapes:
+            if piece.rigid:
+                continue
+            for contact in contacts:
+                if not (piece.rect.x1 == contact.rect.x0 or piece.rect.x0 == contact.rect.x1) \
+                        or min(piece.rect.y1, contact.rect.y1) <= max(piece.rect.y0, contact.rect.y0):
+                    continue
+                rules = [self.rules.find("enclosure", outer, inner) for outer in RULE_LAYERS[piece.layer]
+                         for inner in RULE_LAYERS[contact.layer]]
+                if piece.rect.width <= max([rule.value for rule in rules if rule is not None], default=0):
+                    found.append((piece, contact))
+                    break
+        return found
+
     def place_x(self, shapes):
         axis = Axis([(s.rect.x0, s.rect.x1, planes_of(s.layer) | WELL) for s in shapes if s.rigid],
                     [(0, ALL_PLANES), (self.cell.width, ALL_PLANES)])
+
+        # an enclosure's outer edge would otherwise hang from whichever band lies nearest, and could close up on
+        # its contact
+        for piece, contact in self.enclosures(shapes):
+            outer = piece.rect.x0 if piece.rect.x1 == contact.rect.x0 else piece.rect.x1
+            for plane in planes_of(piece.layer):
+                axis.hangs[outer, plane] = axis.find(contact.rect.x0)
+
         if axis.bands[0].low != 0 or axis.bands[0].high != 0:
             raise BirowError(self.path, "a contact or gate touches the left cell edge")
         self.x_axis = axis

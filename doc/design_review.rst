@@ -320,9 +320,22 @@ Found while building the pass mux
        transmission-gate variant, with a pfet_01v8 beside each pass device and a standard
        pull-up, kept every vector within 0.1% of its rail at both corners in a
        schematic probe, but it changes the devices that the plan gives the cell.
-     - Open. The logic rows of ``pmux2i_1`` at ``sf_025C_0v60`` and ``fs_025C_0v60``
-       and the restore settle row stand on the pending list with their printed values.
-       The same limit bears on ``cplxor2_1`` and ``cpland2_1``.
+     - Fixed by a change of topology. ``pmux2i_1`` is now a transmission-gate mux, with a
+       pfet_01v8 beside each lvt pass device and a plain restoring inverter, and its
+       logic passes at all eight corners. It costs a column, and the cell is 10 sites
+       against the 8 of its area goal (``birow:goals:birow_r333__pmux2i_1.area_um2``).
+       The cell's notes give the candidates and what each printed.
+   * - The same limit holds for the CPL cells, whose restoring inverters see a pass node
+       a threshold below VPWR. A side-by-side probe of ``cplxor2_1`` with four 0.625 um
+       lvt pass devices and two restoring inverters missed 10 of 22 output levels at fs,
+       0.6 V, and 8 of 22 at sf.
+     - Plain ngspice decks of the schematic with the kit's models, 2 fF on each output
+       and 1 us a vector. Cross-coupled pfet_01v8_hvt devices of 0.42/0.15 um from VPWR
+       onto the two pass nodes, each gated by the other node, and 1.5 um hvt pull-ups
+       in the restoring inverters kept every level within 0.03 V of its rail at sf and
+       fs, 0.6 V, and at 25 C with tt, ff, sf and fs at 1.8 V and ss at 1.6 V. With
+       1.0 um channels the cross-coupled pair no longer held at fs.
+     - Open, for ``cplxor2_1`` and ``cpland2_1``: their cells are not drawn yet.
 
 Leaving the pending list
 ------------------------

@@ -177,3 +177,29 @@ def test_strap_via_and_island_survive(tmp_path):
     islands = [r for r in mag.layers["nwell"] if r.y1 < 333]
     assert [(r.height) for r in islands] == [70]
     assert len(mag.layers["nsubdiffcont"]) == 1
+
+
+# enclosures move with their contacts
+
+def gate_pad(x, left=16, right=16, y=200):
+    """A poly contact with li1 beside it, left and right, as the generator draws a gate's pad."""
+    return [Shape("polycont", Rect(x, y, x + 34, y + 34), "contact"),
+            Shape("locali", Rect(x - left, y, x, y + 34), "wire"),
+            Shape("locali", Rect(x + 34, y, x + 34 + right, y + 34), "wire")]
+
+
+def test_enclosure_is_as_wide_as_its_rule(rows272, rules):
+    placer = Placer(cell([]), rows272, rows272, rules, "case")
+    shapes = gate_pad(300, left=16, right=17)
+    found = [piece for piece, _ in placer.enclosures(shapes)]
+    # li.5 is 0.08 um: a piece that wide encloses the contact, and one a unit wider is a wire of its own
+    assert [s.rect for s in found] == [Rect(284, 200, 300, 234)]
+
+
+def test_enclosure_keeps_its_width_beside_a_nearer_band(rows272, rules):
+    # the mcon far above ends 4 units left of the pad, nearer than the pad's own contact, 16 units on
+    shapes = [mcon(246, y=440)] + gate_pad(300)
+    placer, placed = pack(shapes, rows272, rules)
+    contact = next(s.rect for s in placed if s.layer == "polycont")
+    left = next(s.rect for s in placed if s.layer == "locali" and s.rect.x1 == contact.x0)
+    assert left.width == 16

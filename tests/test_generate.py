@@ -5,6 +5,7 @@ import pytest
 
 from birow.errors import BirowError
 from birow.generate import generate
+from birow.magfile import Rect
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -100,3 +101,66 @@ def test_lvt_nfet_keeps_clear_of_the_rail(tmp_path, rows272, rules):
     assert gate.y0 == 74
     hints = [int(v) for v in dict(mag.properties)["MASKHINTS_LVTN"].split()]
     assert hints[1::2] == [38, rows272.nwell_edge - 38]
+
+
+# a pad's li1 enclosure turns away from a neighbour's li1
+
+def drawing(rows272, rules):
+    from birow.generate import Drawing, load
+    return Drawing(load(ROOT / "cells/inv_1/sticks.toml"), rows272, rules)
+
+
+@pytest.mark.parametrize("gap, busy", [(0, True), (-1, True), (1, False)])
+def test_neighbour_li_at_the_edge_of_reach(gap, busy, rows272, rules):
+    # pad at y 200: its li1 reaches 17 + 16 above the centre, and li.3 asks 34 more
+    d = drawing(rows272, rules)
+    d.wires = {(2, "X"): [(200 + 17 + 16 + 34 + gap - 1, 400)]}
+    assert d.li_busy(2, "A", 200) is busy
+
+
+def test_neighbour_li_below_the_pad(rows272, rules):
+    d = drawing(rows272, rules)
+    d.wires = {(0, "X"): [(0, 200 - 17 - 16 - 34 + 1)]}
+    assert d.li_busy(0, "A", 200)
+    d.wires = {(0, "X"): [(0, 200 - 17 - 16 - 34)]}
+    assert not d.li_busy(0, "A", 200)
+
+
+def test_neighbour_li_of_the_same_net(rows272, rules):
+    d = drawing(rows272, rules)
+    d.wires = {(2, "A"): [(0, 544)]}
+    assert not d.li_busy(2, "A", 200)
+
+
+def pad_enclosure(mag, contact):
+    """li1 past a poly contact on its left, right, bottom and top, up to 0.08 um."""
+    from birow.place import uncovered
+    li = mag.layers["locali"]
+    sides = []
+    for step in range(4):
+        reach = 0
+        while reach < 16:
+            probe = [Rect(contact.x0 - reach - 1, contact.y0, contact.x0 - reach, contact.y1),
+                     Rect(contact.x1 + reach, contact.y0, contact.x1 + reach + 1, contact.y1),
+                     Rect(contact.x0, contact.y0 - reach - 1, contact.x1, contact.y0 - reach),
+                     Rect(contact.x0, contact.y1 + reach, contact.x1, contact.y1 + reach + 1)][step]
+            if uncovered(probe, li):
+                break
+            reach += 1
+        sides.append(reach)
+    return sides
+
+
+def test_mux_restoring_gate_pad_turns_from_y(rows272, rules):
+    mag = generate(ROOT / "cells/pmux2i_1/sticks.toml", rows272, rules)
+    # the rightmost poly contact is P's on the restoring gate, with rails on its left and Y's li1 on its right
+    contact = max(mag.layers["polycont"], key=lambda r: r.x0)
+    left, right, below, above = pad_enclosure(mag, contact)
+    assert (left, right, below) == (16, 0, 16) and above >= 16
+
+
+def test_inverter_input_pad_keeps_both_sides(rows272, rules):
+    mag = generate(ROOT / "cells/inv_1/sticks.toml", rows272, rules)
+    contact, = mag.layers["polycont"]
+    left, right, _, _ = pad_enclosure(mag, contact)
+    assert (left, right) == (16, 16)

@@ -122,8 +122,6 @@ def test_pmux2i_1_meets_the_margin(pmux2i_1):
     assert pmux2i_1["margin_frac"] >= 0.1
 
 
-@pytest.mark.xfail(strict=True, reason="at fs, 0.6 V the lvt pass devices bring the pass node to about 0.26 V in 1 us, "
-                                       "below the 0.37 V switching point, so it never crosses in the 2 us window")
 def test_pmux2i_1_settles_at_fs(pmux2i_1):
     assert pmux2i_1["settle_ns"] <= 1000
 

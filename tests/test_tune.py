@@ -31,7 +31,7 @@ def placed(tmp_path_factory):
     folder = tmp_path_factory.mktemp("mux")
     source = folder / "birow_r272__pmux2i_1.mag"
     target = folder / f"{MUX}.mag"
-    assert main(["generate", str(ROOT / "cells/pmux2i_1"), "--template", ROWS272, "--rules", RULES,
+    assert main(["generate", str(CASES / "nmos_mux"), "--template", ROWS272, "--rules", RULES,
                  "--out", str(source)]) == 0
     assert main(["retarget", str(source), "--from", ROWS272, "--to", ROWS333, "--rules", RULES,
                  "--out", str(target)]) == 0
@@ -73,7 +73,7 @@ def one_error_line(capsys):
 @pytest.mark.xfail(strict=True, raises=BirowError,
                    reason="the placed mux has its pass gates' poly contacts at 1.185 um, 0.165 um above a 0.65 um "
                           "strip, so licon.14 stops the pass devices at 0.625 um; the contacts come from "
-                          "cells/pmux2i_1/sticks.toml and the placer")
+                          "tests/cases/nmos_mux/sticks.toml and the placer")
 def test_pass_devices_widened_to_065(placed, rows333, rules):
     before = magfile.read(placed)
     after = tune(before, rows333, rules, load_tuning(PASS_065), placed)

@@ -25,9 +25,9 @@ module birow_r333__pmux2i_1 (
     assign Y = ~((S & A1) | (~S & A0));
 
     specify
-        (S => Y) = (0.298, 0.409);
-        (A1 => Y) = (0.258, 0.317);
-        (A0 => Y) = (0.259, 0.298);
+        (S => Y) = (0.205, 0.150);
+        (A1 => Y) = (0.157, 0.127);
+        (A0 => Y) = (0.159, 0.125);
     endspecify
 endmodule
 `endcelldefine

@@ -50,7 +50,7 @@ The source library's logic, Liberty and routed checks are not run in this releas
 | cell | function | size (um) | area (um2) |
 |---|---|---|---|
 | `birow_r333__inv_1` | Y = !A | 1.44 x 3.33 | 4.7952 |
-| `birow_r333__pmux2i_1` | Y = !(S ? A1 : A0) | 3.84 x 3.33 | 12.7872 |
+| `birow_r333__pmux2i_1` | Y = !(S ? A1 : A0) | 4.80 x 3.33 | 15.984 |
 | `birow_r333__tap_1` | ties the substrate to VGND and the nwell to VPWR | 0.48 x 3.33 | 1.5984 |
 | `birow_r333__fill_1` | rails and wells only | 0.48 x 3.33 | 1.5984 |
 

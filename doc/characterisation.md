@@ -15,7 +15,7 @@ The corners are read by name from the locked specification (`signoff/birow.limit
 
 The cell sits between ideal sources. VPWR and VPB are separate sources at the corner's supply, VGND and VNB separate sources at 0 V. Each input is driven by a straight ramp whose 20% to 80% time is the table's slew, so the whole ramp lasts slew / 0.6. Each output carries an ideal capacitor, the table's load.
 
-For each arc the input rises and later falls back, with every other input held at one side state, so one transient gives both output edges. After each ramp the run waits 1 us (`settle_ns` in `templates/grid.toml`), the time that the specification gives each vector. A shorter wait cut off the slow tail of the mux's pass node, which charges through a device in weak inversion, and left 6.7 fJ of the 9.9 fJ that signoff's arcs check measured for `pmux2i_1` at `ss_100C_1v60`. Each edge's window runs from the start of its ramp to 0.1 ns before the next ramp, and the output must be within 2% of its rail at the window's end or the command fails. The gap matters: with `wrdata`'s default of 9 digits for time, a window that ended exactly at the next ramp read its standing current from that ramp's first sample, which put up to 31% of error into `fall_power` at some slews. The session now prints 15 digits (`numdgt`), because with 1 us windows two time points closer than 9 digits could tell apart would otherwise print as one. Where an input has several side states that let it turn the output over, every side state is run at every grid point and each table entry comes from the slowest one there.
+For each arc the input rises and later falls back, with every other input held at one side state, so one transient gives both output edges. After each ramp the run waits 1 us (`settle_ns` in `templates/grid.toml`), the time that the specification gives each vector. A shorter wait cut off the slow tail of the first, two-nMOS mux's pass node, which charged through a device in weak inversion, and left 6.7 fJ of the 9.9 fJ that signoff's arcs check measured for that `pmux2i_1` at `ss_100C_1v60`. Each edge's window runs from the start of its ramp to 0.1 ns before the next ramp, and the output must be within 2% of its rail at the window's end or the command fails. The gap matters: with `wrdata`'s default of 9 digits for time, a window that ended exactly at the next ramp read its standing current from that ramp's first sample, which put up to 31% of error into `fall_power` at some slews. The session now prints 15 digits (`numdgt`), because with 1 us windows two time points closer than 9 digits could tell apart would otherwise print as one. Where an input has several side states that let it turn the output over, every side state is run at every grid point and each table entry comes from the slowest one there.
 
 | figure | definition |
 |---|---|
@@ -45,26 +45,26 @@ The Verilog `specify` delays are the typical corner's `cell_rise` and `cell_fall
 
 ## Cost
 
-Measured with `/usr/bin/time` on `birow characterise` with the 1 us windows, one ngspice start per cell and corner:
+Measured with `/usr/bin/time` on `birow characterise` with the 1 us windows, one ngspice start per cell and corner (`pmux2i_1` as the transmission-gate mux):
 
 | cell | runs a corner | `tt_025C_1v80` | `ss_100C_1v60` |
 |---|---|---|---|
 | `inv_1` | 49 transients, 2 operating points | 7.6 s wall, 7.6 s CPU | 7.7 s wall, 7.7 s CPU |
-| `pmux2i_1` | 294 transients (3 arcs, 2 side states each), 8 operating points | 29.1 s wall, 29.1 s CPU | 31.3 s wall, 31.2 s CPU |
+| `pmux2i_1` | 294 transients (3 arcs, 2 side states each), 8 operating points | 31.4 s wall, 31.4 s CPU | 28.8 s wall, 28.8 s CPU |
 
 About 8 s of each is the model load.
 
 ## Cross-check
 
-`tests/test_crosscheck.py` runs a standalone ngspice deck (`tests/cases/inv_1_crosscheck.spice`) on the extracted `inv_1` at `tt_025C_1v80` and slew and load index 2. It measures with ngspice's own `meas` and `op` and shares no code with the characteriser. Its figures against the committed Liberty, from a run of the deck after the windows were set to 1 us:
+`tests/test_crosscheck.py` runs a standalone ngspice deck (`tests/cases/inv_1_crosscheck.spice`) on the extracted `inv_1` at `tt_025C_1v80` and slew and load index 2. It measures with ngspice's own `meas` and `op` and shares no code with the characteriser. Its figures against the committed Liberty, from a run of the deck on the layout in which the placer keeps each contact's enclosures:
 
 | figure | Liberty | deck | difference | bound |
 |---|---|---|---|---|
-| `cell_fall` | 0.10165 ns | 0.10164 ns | -0.01% | 3% |
-| `cell_rise` | 0.14984 ns | 0.14957 ns | -0.18% | 3% |
-| `rise_transition` | 0.16362 ns | 0.16258 ns | -0.64% | 3% |
-| `rise_capacitance` of A | 2.561 fF | 2.572 fF | +0.43% | 5% |
-| `rise_power` + `fall_power` | 6.210 fJ | 6.301 fJ | +1.47% | 5% |
+| `cell_fall` | 0.10165 ns | 0.10163 ns | -0.02% | 3% |
+| `cell_rise` | 0.14970 ns | 0.14954 ns | -0.11% | 3% |
+| `rise_transition` | 0.16358 ns | 0.16254 ns | -0.63% | 3% |
+| `rise_capacitance` of A | 2.563 fF | 2.575 fF | +0.46% | 5% |
+| `rise_power` + `fall_power` | 6.193 fJ | 6.285 fJ | +1.48% | 5% |
 | leakage, A high | 0.5044 nW | 0.5044 nW | 0.00% | 5% |
 | leakage, A low | 0.2081 pW | 0.2081 pW | 0.00% | 5% |
 

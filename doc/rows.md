@@ -37,7 +37,7 @@ The source cells stand for the platform group's own cells, so `signoff/birow_r27
 
 ## Placement
 
-The placer reads the source `.mag` back into a stick model and places it again. Contacts, vias and gates are rigid, and they group into bands along each axis. Every other edge hangs from the nearest band on its own Magic plane at a fixed offset, so enclosures and device sizes never change.
+The placer reads the source `.mag` back into a stick model and places it again. Contacts, vias and gates are rigid, and they group into bands along each axis. Every other edge hangs from the nearest band on its own Magic plane at a fixed offset, so enclosures and device sizes never change. The one exception is the outer edge of an enclosure: li1 or poly beside a contact and no wider than the rule that encloses it. It hangs from its contact's band even where another band lies nearer. Hung from a neighbour 0.005 um away, the poly and li1 around the restoring gate's contact in the mux closed up to 0.01 um and 0.04 um when the columns packed, which failed licon.8 and li.5.
 
 In y the bands are only ever shifted. Bands below the implant edge keep their distance from VGND, bands above it keep their distance from VPWR, and the nwell edge goes to the target's. Shifts never decrease going up, so no spacing or width can shrink. A band that holds pins moves up to the least shift at which the li1 of each of them crosses a y track. Where a shift within reach centres an access square (below) on the track, that shift is taken instead, since the extra row height leaves room for it.
 
@@ -55,11 +55,15 @@ A router reaches an li1 pin through an mcon, so every signal pin must hold a 0.1
 
 A cell with `pfet_01v8_hvt` devices carries an hvtp band (the `MASKHINTS_HVTP` property) over its whole width, from the nwell edge to 0.19 um below the VPWR edge, half the hvtp spacing. Every hvt cell carries the same band, so hvt cells side by side join into one band, and the bands of the two rows that share a VPWR rail stay 0.38 um apart. A band that reached the rail would meet the flipped row's band corner to corner wherever two hvt cells sit diagonally, which fails hvtp.1 and hvtp.2 (seen in a probe array under signoff's drc). The generator therefore keeps an hvt pfet 0.37 um from the VPWR edge, the gap plus the 0.18 um enclosure, against 0.235 um for other devices. Any gate that is not hvt must stay 0.18 um from the band, so a cell cannot mix standard and hvt pfets side by side, and the placer stops on such a cell.
 
+## Poly contacts
+
+On rows272 every poly contact sits at one height between the strips, clear of the p implant. Its li1 reaches 0.08 um past the contact on both sides along x, which is li.5 in Magic's deck (one direction) and the kit's (two adjacent sides). Where exactly one neighbouring column holds li1 of another net within reach of the pad, the pad gives up the side that faces it and reaches 0.08 um above and below instead, which still meets both decks. In the mux this lets the restoring gate's column sit 0.34 um from Y's, which brings the cell from 11 sites to 10 on rows333.
+
 ## What the generator refuses
 
-The generator draws li1 only along each diffusion column and stops on a description that would need more:
+The generator draws li1 along each diffusion column and the routes that a description names, and stops on a description that would need more:
 
-- a net on two diffusion columns (the Y of a NAND2 on its pfets and on its nfet stack), which stays two pieces until routes between columns exist;
+- a net left in pieces, such as the Y of a NAND2 on its pfets and on its nfet stack with no route between them;
 - an input whose li1 from its poly contact to its track would come within 0.17 um of another net on the same column;
 - a device narrower than 0.42 um (difftap.2), and a tap whose implant comes within 0.38 um of the implant edge.
 

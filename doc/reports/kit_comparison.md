@@ -8,12 +8,12 @@ The two libraries split the load's energy between rise_power and fall_power diff
 | figure | unit | birow_r333__inv_1 | sky130_fd_sc_hs__inv_1 | ratio |
 |---|---|---:|---:|---:|
 | area | um² | 4.7952 | 4.7952 | 1.000 |
-| cell_rise, A to Y | ns | 0.077657 | 0.06239 | 1.245 |
-| cell_fall, A to Y | ns | 0.052127 | 0.04445 | 1.173 |
-| rise_transition, Y | ns | 0.084705 | 0.06326 | 1.339 |
-| fall_transition, Y | ns | 0.043762 | 0.03585 | 1.221 |
-| rise_power + fall_power, A on Y | pJ | 0.0062224 | 0.01325 | 0.470 |
-| capacitance, A | pF | 0.002514 | 0.00295 | 0.852 |
+| cell_rise, A to Y | ns | 0.077383 | 0.06239 | 1.240 |
+| cell_fall, A to Y | ns | 0.05216 | 0.04445 | 1.173 |
+| rise_transition, Y | ns | 0.084656 | 0.06326 | 1.338 |
+| fall_transition, Y | ns | 0.043691 | 0.03585 | 1.219 |
+| rise_power + fall_power, A on Y | pJ | 0.006205 | 0.01325 | 0.468 |
+| capacitance, A | pF | 0.0025345 | 0.00295 | 0.859 |
 | cell_leakage_power | nW | 0.25231 | 0.15632 | 1.614 |
 
 # birow_r333__pmux2i_1 against sky130_fd_sc_hs__mux2i_1
@@ -26,37 +26,37 @@ Where a pin has several groups, each figure is the largest of their values at th
 
 | figure | unit | birow_r333__pmux2i_1 | sky130_fd_sc_hs__mux2i_1 | ratio |
 |---|---|---:|---:|---:|
-| area | um² | 12.787 | 12.787 | 1.000 |
-| cell_rise, A0 to Y | ns | 0.15216 | 0.15377 | 0.990 |
-| cell_fall, A0 to Y | ns | 0.17869 | 0.07197 | 2.483 |
-| rise_transition, Y from A0 | ns | 0.15794 | 0.20043 | 0.788 |
-| fall_transition, Y from A0 | ns | 0.21061 | 0.07096 | 2.968 |
-| cell_rise, S to Y | ns | 0.19124 | 0.18899 | 1.012 |
-| cell_fall, S to Y | ns | 0.27959 | 0.1161 | 2.408 |
-| rise_transition, Y from S | ns | 0.15804 | 0.18295 | 0.864 |
-| fall_transition, Y from S | ns | 0.21532 | 0.07961 | 2.705 |
-| rise_power + fall_power, A0 on Y | pJ | 0.0084869 | 0.02431 | 0.349 |
-| capacitance, A0 | pF | 0.0036673 | 0.003 | 1.222 |
-| capacitance, S | pF | 0.0034648 | 0.0051 | 0.679 |
-| cell_leakage_power | nW | 0.013474 | 0.33723 | 0.040 |
+| area | um² | 15.984 | 12.787 | 1.250 |
+| cell_rise, A0 to Y | ns | 0.10254 | 0.15377 | 0.667 |
+| cell_fall, A0 to Y | ns | 0.080916 | 0.07197 | 1.124 |
+| rise_transition, Y from A0 | ns | 0.080186 | 0.20043 | 0.400 |
+| fall_transition, Y from A0 | ns | 0.046689 | 0.07096 | 0.658 |
+| cell_rise, S to Y | ns | 0.14395 | 0.18899 | 0.762 |
+| cell_fall, S to Y | ns | 0.10762 | 0.1161 | 0.927 |
+| rise_transition, Y from S | ns | 0.080292 | 0.18295 | 0.439 |
+| fall_transition, Y from S | ns | 0.046598 | 0.07961 | 0.585 |
+| rise_power + fall_power, A0 on Y | pJ | 0.007967 | 0.02431 | 0.328 |
+| capacitance, A0 | pF | 0.0080738 | 0.003 | 2.691 |
+| capacitance, S | pF | 0.006582 | 0.0051 | 1.291 |
+| cell_leakage_power | nW | 0.53833 | 0.33723 | 1.596 |
 
 ## At 0.6 V in ngspice
 
 The kit install holds netlists of the hd library only, so our extracted cell (`build/extracted/birow_r333__pmux2i_1.spice`) runs here beside `sky130_fd_sc_hd__mux2i_1` in one ngspice deck (`benches/kit_mux2i_1.spice`). The deck is run at VPWR 0.6 V and 25 C with the kit's `sf` and `fs` models, one process for each. Both cells share ideal inputs and each drives 2 fF. With S and A1 low, A0 rises and falls once with 5 ns edges, and each edge of Y gets 1 us, the vector time of signoff's logic check.
 A delay runs from A0 at 50% to Y at 50%, and `never` means that Y did not cross 50% within its 1 us. The energy is what the cell's own VPWR and VPB gave over the 2 us cycle, and each leakage is the power they give at the DC point of the state named by S A1 A0.
-Note that in the kit's models `sf` makes the nfets faster than `tt` and the pfets slower, and `fs` the reverse, and that the 0.6 V corners are where our mux is known to miss its levels (pmux2i_1 notes, "What does not meet the specification").
+Note that in the kit's models `sf` makes the nfets faster than `tt` and the pfets slower, and `fs` the reverse.
 
 | corner | figure | birow_r333__pmux2i_1 | sky130_fd_sc_hd__mux2i_1 |
 |---|---|---:|---:|
-| sf | delay, A0 rising to Y falling (ns) | 609.7 | 5.285 |
-| sf | delay, A0 falling to Y rising (ns) | 574.9 | never |
-| sf | energy per cycle of A0 (fJ) | 0.8911 | 0.5772 |
-| sf | leakage, S A1 A0 = 000 (pW) | 0.2597 | 0.3675 |
-| sf | leakage, S A1 A0 = 001 (pW) | 0.1075 | 0.1844 |
-| sf | leakage, S A1 A0 = 110 (pW) | 0.03232 | 0.03155 |
-| fs | delay, A0 rising to Y falling (ns) | never | 196.9 |
-| fs | delay, A0 falling to Y rising (ns) | never | 30.83 |
-| fs | energy per cycle of A0 (fJ) | 0.0005571 | 1.431 |
-| fs | leakage, S A1 A0 = 000 (pW) | 0.003745 | 0.02457 |
-| fs | leakage, S A1 A0 = 001 (pW) | 1.344 | 0.07824 |
-| fs | leakage, S A1 A0 = 110 (pW) | 72.29 | 0.1007 |
+| sf | delay, A0 rising to Y falling (ns) | 51.6 | 5.287 |
+| sf | delay, A0 falling to Y rising (ns) | 33.92 | never |
+| sf | energy per cycle of A0 (fJ) | 1.572 | 0.5768 |
+| sf | leakage, S A1 A0 = 000 (pW) | 0.33 | 0.3675 |
+| sf | leakage, S A1 A0 = 001 (pW) | 0.6655 | 0.1844 |
+| sf | leakage, S A1 A0 = 110 (pW) | 1.003 | 0.03155 |
+| fs | delay, A0 rising to Y falling (ns) | 53.67 | 196.9 |
+| fs | delay, A0 falling to Y rising (ns) | 50.99 | 30.83 |
+| fs | energy per cycle of A0 (fJ) | 1.689 | 1.431 |
+| fs | leakage, S A1 A0 = 000 (pW) | 0.01086 | 0.02457 |
+| fs | leakage, S A1 A0 = 001 (pW) | 68.51 | 0.07825 |
+| fs | leakage, S A1 A0 = 110 (pW) | 137 | 0.1007 |

@@ -2,7 +2,7 @@
 
 import json
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from birow import measure
@@ -25,13 +25,22 @@ class Logic:
     path: str
     outputs: dict           # pin: Function
     drive: float
+    complements: dict = field(default_factory=dict)     # dual-rail input: the pin it is the complement of
 
     @property
-    def inputs(self):
+    def true_inputs(self):
         found = []
         for function in self.outputs.values():
             found += [pin for pin in function.pins if pin not in found]
         return found
+
+    @property
+    def inputs(self):
+        return self.true_inputs + list(self.complements)
+
+    def levels(self, state):
+        """A state of the true inputs, with each complement at the other level."""
+        return {**state, **{pin: 1 - state[partner] for pin, partner in self.complements.items()}}
 
 
 def load_logic(path):
@@ -46,10 +55,24 @@ def load_logic(path):
     drive = data.get("drive")
     if isinstance(drive, bool) or not isinstance(drive, (int, float)) or not math.isfinite(drive) or drive <= 0:
         raise BirowError(path, f"field 'drive' must be a positive number, not {drive!r}")
-    unknown = set(data) - {"outputs", "drive"}
+    unknown = set(data) - {"outputs", "drive", "complements"}
     if unknown:
         raise BirowError(path, f"unknown field '{sorted(unknown)[0]}'")
-    return Logic(str(path), functions, float(drive))
+
+    # dual-rail inputs: each complement switches against its true pin, and no function names it
+    complements = data.get("complements", {})
+    if not isinstance(complements, dict):
+        raise BirowError(path, "field 'complements' must map each complement pin to its true pin")
+    pins = {pin for function in functions.values() for pin in function.pins}
+    for pin, partner in complements.items():
+        if pin in pins or pin in functions:
+            raise BirowError(path, f"field 'complements.{pin}': {pin} is already a pin of the functions")
+        if partner not in pins:
+            raise BirowError(path, f"field 'complements.{pin}': {partner!r} is no input of the functions")
+    partners = list(complements.values())
+    if len(set(partners)) != len(partners):
+        raise BirowError(path, "field 'complements' gives one true pin two complements")
+    return Logic(str(path), functions, float(drive), dict(complements))
 
 
 @dataclass(frozen=True)
@@ -222,13 +245,16 @@ def characterise(netlist, cell, logic, grid, corner, folder):
 
     def sources(arc, side, slew):
         alters = []
+        half = ramp(slew) / 2
+        ramp_up = [(0, 0), (first - half, 0), (first + half, vdd), (second - half, vdd), (second + half, 0), (stop + 1e-9, 0)]
+        held = logic.levels({**side, arc.input: 0})
         for pin in logic.inputs:
-            level = side.get(pin, 0)
             if pin == arc.input:
-                half = ramp(slew) / 2
-                points = [(0, 0), (first - half, 0), (first + half, vdd), (second - half, vdd), (second + half, 0), (stop + 1e-9, 0)]
+                points = ramp_up
+            elif logic.complements.get(pin) == arc.input:
+                points = [(time, vdd - volts) for time, volts in ramp_up]
             else:
-                points = [(0, level * vdd), (stop + 1e-9, level * vdd)]
+                points = [(0, held[pin] * vdd), (stop + 1e-9, held[pin] * vdd)]
             alters.append(f"alter @v{node(pin)}[pwl] = {pwl(points)}")
         return alters
 
@@ -236,9 +262,12 @@ def characterise(netlist, cell, logic, grid, corner, folder):
         for s, side in enumerate(arc.sides):
             for i, slew in enumerate(slews):
                 for j, load in enumerate(loads):
-                    alters = sources(arc, side, slew) + [f"alter cload_{node(pin)} {load:.9g}" for pin in logic.outputs]
+                    # only the arc's own output takes the swept load; another output keeps the least one, so that
+                    # its charge does not land in this arc's energy
+                    alters = sources(arc, side, slew) + [f"alter cload_{node(pin)} {load if pin == arc.output else loads[0]:.9g}"
+                                                         for pin in logic.outputs]
                     session.tran(f"arc{a}_side{s}_slew{i}_load{j}", alters, 1e-12, stop, window / 400, bench.probes())
-    leakage_states = states(logic.inputs)
+    leakage_states = [logic.levels(state) for state in states(logic.true_inputs)]
     for k, state in enumerate(leakage_states):
         alters = [f"alter @v{node(pin)}[pwl] = {pwl([(0, state[pin] * vdd), (1, state[pin] * vdd)])}" for pin in logic.inputs]
         session.op(f"leak{k}", alters, [f"i(v{node(port)})" for port in bench.supplies])
@@ -280,6 +309,10 @@ def characterise(netlist, cell, logic, grid, corner, folder):
                         if i == 0 and j == 0:
                             charge = bench.charge(wave, arc.input, start, end)
                             capacitance[arc.input].setdefault("rise" if at_input else "fall", []).append(abs(charge) / vdd)
+                            for pin, partner in logic.complements.items():
+                                if partner == arc.input:
+                                    charge = bench.charge(wave, pin, start, end)
+                                    capacitance[pin].setdefault("fall" if at_input else "rise", []).append(abs(charge) / vdd)
                 for edge, found in figures.items():
                     side = measure.slowest({s: values[0] for s, values in found.items()})
                     delay, transition, energy = found[side]

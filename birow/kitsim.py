@@ -1,4 +1,4 @@
-"""Our pass mux beside the kit's hd mux2i_1 in one ngspice deck at 0.6 V, one process for each corner."""
+"""One of our cells beside the kit's hd counterpart in one ngspice deck at 0.6 V, one process for each corner."""
 
 import math
 import os
@@ -17,7 +17,7 @@ SIDES = ("ours", "kit")
 DONE = "kit bench finished"
 LINE = re.compile(r"^\s*((?:ours|kit)_\w+)\s*=(.*)$")
 FAILED_MEASURE = re.compile(r"^\s*error: measure\s", re.I)
-FIELDS = ("deck", "netlist", "kit_cell", "processes")
+FIELDS = ("deck", "netlist", "kit_cell", "processes", "drive", "figures")
 
 
 @dataclass(frozen=True)
@@ -29,12 +29,9 @@ class Figure:
     may_be_never: bool = False
 
 
-FIGURES = (Figure("delay_fall", "delay, A0 rising to Y falling", "ns", 1e9, True),
-           Figure("delay_rise", "delay, A0 falling to Y rising", "ns", 1e9, True),
-           Figure("energy", "energy per cycle of A0", "fJ", 1e15),
-           Figure("leakage_000", "leakage, S A1 A0 = 000", "pW", 1e12),
-           Figure("leakage_001", "leakage, S A1 A0 = 001", "pW", 1e12),
-           Figure("leakage_110", "leakage, S A1 A0 = 110", "pW", 1e12))
+# the kinds of figure a deck prints, by the start of their names: (unit, scale from SI, may be never)
+KINDS = {"delay": ("ns", 1e9, True), "energy": ("fJ", 1e15, False), "leakage": ("pW", 1e12, False)}
+NAME = re.compile(r"^(delay|energy|leakage)(_\w+)?$")
 
 
 @dataclass(frozen=True)
@@ -43,6 +40,24 @@ class Bench:
     netlist: Path
     kit_cell: str
     processes: tuple
+    drive: str              # a sentence on how the deck drives the cells
+    figures: tuple          # Figure, in the order of the table
+
+
+def _figures(path, entry, where):
+    named = entry.get("figures")
+    if not isinstance(named, dict) or not named:
+        raise BirowError(path, f"{where}: field 'figures' must map each figure the deck prints to its label")
+    figures = []
+    for name, label in named.items():
+        match = NAME.match(name)
+        if not match:
+            raise BirowError(path, f"{where}: figure {name!r} is no delay, energy or leakage")
+        if not isinstance(label, str) or not label.strip():
+            raise BirowError(path, f"{where}: figure {name!r} needs a label")
+        unit, scale, never = KINDS[match.group(1)]
+        figures.append(Figure(name, label, unit, scale, never))
+    return tuple(figures)
 
 
 def load_bench(path, entry, where):
@@ -59,7 +74,11 @@ def load_bench(path, entry, where):
             or len(set(processes)) != len(processes):
         raise BirowError(path, f"{where}: field 'processes' must list some of {', '.join(PROCESSES)} once each, "
                                f"not {processes!r}")
-    return Bench(Path(entry["deck"]), Path(entry["netlist"]), entry["kit_cell"], tuple(processes))
+    drive = entry.get("drive")
+    if not isinstance(drive, str) or not drive.strip():
+        raise BirowError(path, f"{where}: field 'drive' must say how the deck drives the cells")
+    return Bench(Path(entry["deck"]), Path(entry["netlist"]), entry["kit_cell"], tuple(processes), drive,
+                 _figures(path, entry, where))
 
 
 def fill(text, deck, pdk_root, process, netlist):
@@ -75,7 +94,7 @@ def read_log(log):
         return handle.read()
 
 
-def parse(log, text):
+def parse(log, text, figures_of):
     """{(side, figure): value in SI units, or None for never}. Every figure of both sides must be printed once."""
     found = {}
     for number, line in enumerate(text.split("\n"), start=1):
@@ -84,7 +103,7 @@ def parse(log, text):
             found.setdefault(match.group(1), []).append((number, match.group(2).strip()))
     figures = {}
     for side in SIDES:
-        for figure in FIGURES:
+        for figure in figures_of:
             name = f"{side}_{figure.name}"
             lines = found.get(name, [])
             if len(lines) != 1:
@@ -156,7 +175,7 @@ def run(bench, cell, folder):
         log = folder / process / "ngspice.log"
         log_text = read_log(log)
         check(log, log_text, code)
-        results[process] = parse(log, log_text)
+        results[process] = parse(log, log_text, bench.figures)
     return results
 
 
@@ -172,11 +191,10 @@ def section(bench, cell, results):
              f"The kit install holds netlists of the hd library only, so our extracted cell (`{bench.netlist}`) runs "
              f"here beside `{bench.kit_cell}` in one ngspice deck (`{bench.deck}`). The deck is run at VPWR 0.6 V and "
              f"25 C with the kit's {processes} models, one process for each. Both cells share ideal inputs and each "
-             "drives 2 fF. With S and A1 low, A0 rises and falls once with 5 ns edges, and each edge of Y gets 1 us, "
-             "the vector time of signoff's logic check.",
-             "A delay runs from A0 at 50% to Y at 50%, and `never` means that Y did not cross 50% within its 1 us. "
-             "The energy is what the cell's own VPWR and VPB gave over the 2 us cycle, and each leakage is the power "
-             "they give at the DC point of the state named by S A1 A0.",
+             f"output drives 2 fF. {bench.drive}",
+             "A delay runs from the input at 50% to the output at 50%, and `never` means that the output did not "
+             "cross 50% within its 1 us. The energy is what the cell's own VPWR and VPB gave over the 2 us cycle, and "
+             "each leakage is the power they give at the DC point of the state named.",
              "Note that in the kit's models `sf` makes the nfets faster than `tt` and the pfets slower, and `fs` "
              "the reverse.",
              "",
@@ -184,7 +202,7 @@ def section(bench, cell, results):
              "|---|---|---:|---:|"]
     for process in bench.processes:
         figures = results[process]
-        for figure in FIGURES:
+        for figure in bench.figures:
             lines.append(f"| {process} | {figure.label} ({figure.unit}) | {shown(figure, figures['ours', figure.name])} "
                          f"| {shown(figure, figures['kit', figure.name])} |")
     return lines

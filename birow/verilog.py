@@ -37,7 +37,10 @@ def write(cell, ports, logic, library, library_path, index, out, header):
     if supplies:
         lines += ["`ifdef USE_POWER_PINS", *(f"    inout {port};" for port in supplies), "`endif"]
     if logic:
-        lines += [""] + [f"    assign {pin} = {function.verilog()};" for pin, function in logic.outputs.items()]
+        # a dual-rail pair that is not complementary gives x, so that a proof cannot assume the miswiring away
+        legal = " & ".join(f"({pin} ^ {partner})" for pin, partner in logic.complements.items())
+        lines += [""] + [f"    assign {pin} = {legal} ? ({function.verilog()}) : 1'bx;" if legal else
+                         f"    assign {pin} = {function.verilog()};" for pin, function in logic.outputs.items()]
         arcs = [(pin, output) for output, function in logic.outputs.items() for pin in function.pins]
         delays = specify_delays(library, library_path, cell, arcs, index)
         lines += ["", "    specify"]

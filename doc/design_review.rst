@@ -76,9 +76,10 @@ now part of "the birow architecture".
        devices in the tuning pass, and allow a weak long-channel keeper only if it holds
        at both skewed corners.
      - Logic at ``fs_025C_0v60`` and ``sf_025C_0v60``, and the restore rows.
-     - Does not exist yet (``birow:spec:restore_margin``,
-       ``birow:spec:restore_settle``, ``release1:cell:pmux2i_1``,
-       ``release1:cell:cplxor2_1``, ``release1:cell:cpland2_1``).
+     - Sizing alone did not hold at fs, 0.6 V (see "Found while building the pass mux").
+       The mux now has transmission gates and the XOR cross-coupled keepers, and both
+       pass logic at every corner and the restore rows. ``cpland2_1`` is not drawn yet
+       (``release1:cell:cpland2_1``).
    * - 7
      - The clamp and ISO ran on the domain that the clamp isolates, so with that domain
        off the shifters' inputs float.
@@ -277,7 +278,8 @@ so each stands on the pending list until its test or run passes.
      - The repairs above come first, and the mux and the XOR follow as issues of their
        own, with routes between columns in the mux's.
      - Every check of ``pmux2i_1`` and ``cplxor2_1``.
-     - ``release1:cell:pmux2i_1``, ``release1:cell:cplxor2_1``
+     - ``cplxor2_1`` passes every check. ``pmux2i_1`` passes all but its area goal
+       (``release1:cell:pmux2i_1``).
    * - 7
      - A region check that let a net cross only from a clamp to a shifter or from
        ``iso`` to a clamp fails a correct block.
@@ -335,7 +337,10 @@ Found while building the pass mux
        in the restoring inverters kept every level within 0.03 V of its rail at sf and
        fs, 0.6 V, and at 25 C with tt, ff, sf and fs at 1.8 V and ss at 1.6 V. With
        1.0 um channels the cross-coupled pair no longer held at fs.
-     - Open, for ``cplxor2_1`` and ``cpland2_1``: their cells are not drawn yet.
+     - Fixed for ``cplxor2_1``, which carries the cross-coupled pair as pfet_01v8 keepers of
+       0.42/0.25 um. With 0.15 um channels they held the pass node against the lvt nfet for more than
+       0.9 us at fs, 0.6 V on the extracted layout, and signoff's logic check failed 24 of
+       48 steps there. ``cpland2_1`` is not drawn yet.
 
 Leaving the pending list
 ------------------------

@@ -52,6 +52,36 @@ def test_load_logic_bad(text, words, tmp_path):
     fails(load_logic, write(tmp_path, text), words)
 
 
+XOR = 'outputs = { X = "A ^ B", Y = "!(A ^ B)" }\ndrive = 1\n'
+
+
+def test_load_logic_complements(tmp_path):
+    logic = load_logic(write(tmp_path, XOR + 'complements = { A_N = "A", B_N = "B" }\n'))
+    assert logic.true_inputs == ["A", "B"]
+    assert logic.inputs == ["A", "B", "A_N", "B_N"]
+    assert logic.levels({"A": 1, "B": 0}) == {"A": 1, "B": 0, "A_N": 0, "B_N": 1}
+    assert logic.levels({"A": 0, "B": 1}) == {"A": 0, "B": 1, "A_N": 1, "B_N": 0}
+
+
+def test_committed_xor_logic():
+    logic = load_logic(ROOT / "cells/cplxor2_1/logic.toml")
+    assert logic.complements == {"A_N": "A", "B_N": "B"}
+    # the arcs run from the true pins, whose complements switch with them
+    assert [(arc.input, arc.output, arc.sense) for arc in arcs_of(logic)] == [
+        ("A", "X", "non_unate"), ("B", "X", "non_unate"), ("A", "Y", "non_unate"), ("B", "Y", "non_unate")]
+
+
+@pytest.mark.parametrize("complements, words", [
+    ('complements = { B = "A" }\n', "complements.B"),
+    ('complements = { X = "A" }\n', "complements.X"),
+    ('complements = { A_N = "C" }\n', "complements.A_N"),
+    ('complements = { A_N = "A", B_N = "A" }\n', "two complements"),
+    ('complements = "A_N"\n', "complements"),
+])
+def test_load_logic_bad_complements(complements, words, tmp_path):
+    fails(load_logic, write(tmp_path, XOR + complements), words)
+
+
 def grid(tmp_path, **changes):
     fields = {**GRID, **changes}
     return write(tmp_path, "".join(f"{key} = {value}\n" for key, value in fields.items() if value is not None), "grid.toml")

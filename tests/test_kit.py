@@ -92,6 +92,15 @@ def test_committed_report(tmp_path, monkeypatch):
     assert "reading every table at an input slew of 0.03903 ns and an output load of 0.00894 pF" in committed
     assert "# birow_r333__pmux2i_1 against sky130_fd_sc_hs__mux2i_1" in lines
 
+    # the XOR stands against xor2_1 and xnor2_1 together: their two areas, as the kit's Liberty gives them
+    library = liberty.read(kit_lib)
+    areas = [float(liberty.cell_group(library, f"sky130_fd_sc_hs__{name}", kit_lib).attributes["area"])
+             for name in ("xor2_1", "xnor2_1")]
+    row = next(line for line in lines[lines.index("# birow_r333__cplxor2_1 against sky130_fd_sc_hs__xor2_1"):]
+               if line.startswith("| area |"))
+    assert float(row.split("|")[4]) == pytest.approx(sum(areas), abs=0.001)
+    assert min(areas) > 1
+
 
 def test_ratio():
     assert kit.ratio(4.7952, 4.7952) == "1.000"
@@ -229,6 +238,8 @@ def test_error(case, named, words, tmp_path, capsys):
     ("process not in the kit", ["comparison 1 (birow_r333__inv_1): field 'bench'", "'processes'", "nokit"]),
     ("bench without a deck", ["field 'bench'", "field 'deck'"]),
     ("not TOML", ["not TOML"]),
+    ("kit_also not a list", ["comparison 1 (birow_r333__inv_1)", "field 'kit_also'"]),
+    ("kit_also naming the kit_cell", ["comparison 1 (birow_r333__inv_1)", "names nokit__inv_1, which is the kit_cell"]),
 ])
 def test_comparisons_error(case, words, tmp_path, capsys):
     bench = '\n[comparison.bench]\ndeck = "d.spice"\nnetlist = "n.spice"\nkit_cell = "k"\nprocesses = ["sf"]\n'
@@ -240,7 +251,9 @@ def test_comparisons_error(case, words, tmp_path, capsys):
             "no comparisons": "title = 'none'\n",
             "process not in the kit": INV + bench.replace('["sf"]', '["sf", "nokit"]'),
             "bench without a deck": INV + bench.replace('deck = "d.spice"\n', ""),
-            "not TOML": INV + "[[comparison\n"}[case]
+            "not TOML": INV + "[[comparison\n",
+            "kit_also not a list": INV.replace('output = "Y"', 'kit_also = "nokit__inv_2"\noutput = "Y"'),
+            "kit_also naming the kit_cell": INV.replace('output = "Y"', 'kit_also = ["nokit__inv_1"]\noutput = "Y"')}[case]
     code, out, path = run_kit(tmp_path, text)
     assert code != 0
     line = one_error_line(capsys)
@@ -255,7 +268,8 @@ def test_bench_failure_leaves_no_report(tmp_path, capsys):
     if not os.environ.get("PDK_ROOT"):
         pytest.fail("PDK_ROOT must name the kit's install")
     bench = (f'\n[comparison.bench]\ndeck = "{ROOT}/benches/kit_mux2i_1.spice"\nnetlist = "{tmp_path}/none.spice"\n'
-             'kit_cell = "sky130_fd_sc_hd__mux2i_1"\nprocesses = ["sf"]\n')
+             'kit_cell = "sky130_fd_sc_hd__mux2i_1"\nprocesses = ["sf"]\ndrive = "A0 rises."\n'
+             'figures = { energy = "energy" }\n')
     code, out, _ = run_kit(tmp_path, INV + bench)
     assert code != 0
     assert one_error_line(capsys) == f"birow: {tmp_path}/none.spice: missing"

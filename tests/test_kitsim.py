@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from birow import kitsim
+from birow import kit, kitsim
 from birow.errors import BirowError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -13,18 +13,22 @@ DECK = ROOT / "benches/kit_mux2i_1.spice"
 NETLIST = ROOT / "build/extracted/birow_r333__pmux2i_1.spice"      # written by signoff extract in `make`
 NEVER = CASES / "kit_mux2i_1_never.out"
 GARBLED = CASES / "kit_mux2i_1_garbled.out"
-KEYS = {(side, figure.name) for side in kitsim.SIDES for figure in kitsim.FIGURES}
+COMPARISONS = ROOT / "doc/reports/kit_comparison.toml"
+MUX_BENCH = next(comparison.bench for comparison in kit.load_comparisons(COMPARISONS)
+                 if comparison.cell == "birow_r333__pmux2i_1")
+FIGURES = MUX_BENCH.figures
+KEYS = {(side, figure.name) for side in kitsim.SIDES for figure in FIGURES}
 
 
 def parse_error(log, text):
     with pytest.raises(BirowError) as error:
-        kitsim.parse(log, text)
+        kitsim.parse(log, text, FIGURES)
     assert error.value.path == str(log)
     return error.value.message
 
 
 def test_parse_log_with_never():
-    figures = kitsim.parse(NEVER, kitsim.read_log(NEVER))
+    figures = kitsim.parse(NEVER, kitsim.read_log(NEVER), FIGURES)
     assert set(figures) == KEYS
     assert figures["ours", "delay_fall"] is None and figures["ours", "delay_rise"] is None
     assert figures["kit", "delay_fall"] == 1.969325e-07
@@ -83,7 +87,7 @@ def test_deck_must_instantiate_both_cells(tmp_path):
         pytest.fail(f"{NETLIST} is missing: run make first")
     deck = tmp_path / "kit_other.spice"
     deck.write_text(DECK.read_text().replace("sky130_fd_sc_hd__mux2i_1\n", "sky130_fd_sc_hd__mux2_1\n"))
-    bench = kitsim.Bench(deck, NETLIST, "sky130_fd_sc_hd__mux2i_1", ("fs",))
+    bench = kitsim.Bench(deck, NETLIST, "sky130_fd_sc_hd__mux2i_1", ("fs",), MUX_BENCH.drive, FIGURES)
     with pytest.raises(BirowError, match="instantiates no sky130_fd_sc_hd__mux2i_1") as error:
         kitsim.run(bench, "birow_r333__pmux2i_1", tmp_path / "run")
     assert error.value.path == str(deck)
@@ -97,7 +101,7 @@ def test_bench_at_one_corner(tmp_path):
         pytest.fail("ngspice is not on PATH")
     if not NETLIST.is_file():
         pytest.fail(f"{NETLIST} is missing: run make first")
-    bench = kitsim.Bench(DECK, NETLIST, "sky130_fd_sc_hd__mux2i_1", ("fs",))
+    bench = kitsim.Bench(DECK, NETLIST, "sky130_fd_sc_hd__mux2i_1", ("fs",), MUX_BENCH.drive, FIGURES)
     results = kitsim.run(bench, "birow_r333__pmux2i_1", tmp_path / "run")
     figures = results["fs"]
     assert set(figures) == KEYS
@@ -108,3 +112,25 @@ def test_bench_at_one_corner(tmp_path):
     for side in kitsim.SIDES:
         for name in ("energy", "leakage_000", "leakage_001", "leakage_110"):
             assert figures[side, name] > 0
+
+
+@pytest.mark.parametrize("change, words", [
+    ({"figures": {}}, "field 'figures'"),
+    ({"figures": {"slope_rise": "slope"}}, "'slope_rise' is no delay, energy or leakage"),
+    ({"figures": {"delay_rise": ""}}, "'delay_rise' needs a label"),
+    ({"drive": ""}, "field 'drive'"),
+])
+def test_load_bench_refuses(change, words):
+    entry = {"deck": "benches/kit_mux2i_1.spice", "netlist": "x.spice", "kit_cell": "sky130_fd_sc_hd__mux2i_1",
+             "processes": ["fs"], "drive": "A0 rises.", "figures": {"delay_rise": "delay"}, **change}
+    with pytest.raises(BirowError, match=words) as error:
+        kitsim.load_bench(COMPARISONS, entry, "comparison 2: field 'bench'")
+    assert error.value.path == str(COMPARISONS)
+
+
+def test_figures_take_their_unit_from_their_kind():
+    entry = {"deck": "d", "netlist": "n", "kit_cell": "k", "processes": ["fs"], "drive": "A rises.",
+             "figures": {"delay_rise": "a", "energy": "b", "leakage_10": "c"}}
+    found = kitsim.load_bench(COMPARISONS, entry, "bench").figures
+    assert [(f.name, f.unit, f.scale, f.may_be_never) for f in found] == [
+        ("delay_rise", "ns", 1e9, True), ("energy", "fJ", 1e15, False), ("leakage_10", "pW", 1e12, False)]

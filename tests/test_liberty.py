@@ -35,6 +35,7 @@ def test_read_cell(tt_library):
 def test_read_timing_table(tt_library):
     # the numbers as the file spells them, found by a plain text search, against the reader's table
     text = TT_LIB.read_text()
+    text = text[text.index(f'cell ("{INV}")'):]
     group = re.search(r'cell_rise \("delay_7x7"\) \{(.*?)\}', text, re.S).group(1)
     index_1, index_2 = (re.search(rf'{name} \("([^"]*)"\)', group).group(1) for name in ("index_1", "index_2"))
     rows = re.findall(r'"([^"]*)"', group.split("values", 1)[1])

@@ -1,4 +1,4 @@
-"""The restore bench at fs_025C_0v60 with plain ngspice, on a mux whose keeper hides a weak pass device and on pmux2i_1."""
+"""The restore bench at fs_025C_0v60 with plain ngspice, on a mux whose keeper hides a weak pass device and on the pass cells."""
 
 import os
 import re
@@ -12,31 +12,40 @@ from printed import printed
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches/restore.spice"
 WEAK_KEEPER = ROOT / "tests/cases/pmux2i_1_weak_keeper.spice"
-SCHEMATIC = ROOT / "cells/pmux2i_1/schematic.spice"
-CELL = "birow_r333__pmux2i_1"
 
 # fs_025C_0v60 of signoff/birow.limits.toml
 PROCESS = "fs"
 VDD = 0.6
 TEMP = 25
 
-FIGURES = ("vm_v", "pass_high_v", "margin_frac", "settle_ns")
+FIGURES = ("vm_v", "pass_high_v", "margin_frac", "settle_ns", "margin_mux", "margin_y", "margin_x")
 # the bench's may_fail: a pass node that never reaches the switching point fails its crossing measure
 MAY_FAIL = ("rise_data0", "rise_data1", "rise_select1", "rise_select0",
-            "fall_data0", "fall_data1", "fall_select1", "fall_select0")
+            "fall_data0", "fall_data1", "fall_select1", "fall_select0",
+            "rise_n1_a", "rise_n2_a", "rise_n1_b", "rise_n2_b", "fall_n1_a", "fall_n2_a", "fall_n1_b", "fall_n2_b")
 FORCING = re.compile(r"(?i)^vforce\w*\s")
 ERRORS = re.compile(r"(?im)^.*\b(error|failed|no such vector|not available|undefined)\b.*$")
 FAILED_MEASURE = re.compile(r"(?i)^\s*(?:error: measure\s+(\w+)\s|\.?meas\w*\s+\w+\s+(\w+)\s.*failed!)")
 
 
-def fill(bench, netlist, pdk_root):
-    """The bench as signoff would run it: the corner's models, temperature and supply, and the cell's netlist."""
+def schematic(folder, cell):
+    """A cell's source schematic under its library name, as a netlist the bench can include."""
+    source = ROOT / f"cells/{cell}/schematic.spice"
+    text, count = re.subn(rf"(?im)^\.subckt\s+{cell}\b", f".subckt birow_r333__{cell}", source.read_text())
+    assert count == 1, f"{source} should define {cell} once"
+    netlist = folder / f"birow_r333__{cell}.spice"
+    netlist.write_text(text)
+    return netlist
+
+
+def fill(bench, netlists, pdk_root):
+    """The bench as signoff would run it: the corner's models, temperature and supply, and the cells' netlists."""
     title, *body = bench.splitlines()
     head = [title,
             f'.lib "{pdk_root}/sky130A/libs.tech/combined/sky130.lib.spice" {PROCESS}',
             f".temp {TEMP}",
             f".param vdd={VDD}",
-            f'.include "{netlist}"']
+            *(f'.include "{netlist}"' for netlist in netlists)]
     return "\n".join(head + body) + "\n"
 
 
@@ -89,23 +98,21 @@ def pdk_root():
 @pytest.fixture(scope="module")
 def weak_keeper(tmp_path_factory, pdk_root):
     folder = tmp_path_factory.mktemp("weak_keeper")
-    return simulate(folder, "forced", fill(BENCH.read_text(), WEAK_KEEPER, pdk_root))
+    return simulate(folder, "forced", fill(BENCH.read_text(), [WEAK_KEEPER, schematic(folder, "cplxor2_1")], pdk_root))
 
 
 @pytest.fixture(scope="module")
 def weak_keeper_free(tmp_path_factory, pdk_root):
     folder = tmp_path_factory.mktemp("weak_keeper_free")
-    return simulate(folder, "free", without_forcing(fill(BENCH.read_text(), WEAK_KEEPER, pdk_root)))
+    netlists = [WEAK_KEEPER, schematic(folder, "cplxor2_1")]
+    return simulate(folder, "free", without_forcing(fill(BENCH.read_text(), netlists, pdk_root)))
 
 
 @pytest.fixture(scope="module")
 def pmux2i_1(tmp_path_factory, pdk_root):
     folder = tmp_path_factory.mktemp("pmux2i_1")
-    netlist = folder / f"{CELL}.spice"
-    text, count = re.subn(r"(?im)^\.subckt\s+pmux2i_1\b", f".subckt {CELL}", SCHEMATIC.read_text())
-    assert count == 1, f"{SCHEMATIC} should define pmux2i_1 once"
-    netlist.write_text(text)
-    return simulate(folder, "schematic", fill(BENCH.read_text(), netlist, pdk_root))
+    netlists = [schematic(folder, "pmux2i_1"), schematic(folder, "cplxor2_1")]
+    return simulate(folder, "schematic", fill(BENCH.read_text(), netlists, pdk_root))
 
 
 def test_weak_keeper_fails_the_margin(weak_keeper):
@@ -124,6 +131,14 @@ def test_pmux2i_1_meets_the_margin(pmux2i_1):
 
 def test_pmux2i_1_settles_at_fs(pmux2i_1):
     assert pmux2i_1["settle_ns"] <= 1000
+
+
+@pytest.mark.parametrize("case", ["weak_keeper", "weak_keeper_free", "pmux2i_1"])
+def test_margin_is_the_least_of_the_inverters(case, request):
+    figures = request.getfixturevalue(case)
+    margins = [figures["margin_mux"], figures["margin_y"], figures["margin_x"]]
+    assert len(set(margins)) > 1
+    assert figures["margin_frac"] == pytest.approx(min(margins), rel=0, abs=1e-6)
 
 
 @pytest.mark.parametrize("case", ["weak_keeper", "weak_keeper_free", "pmux2i_1"])
@@ -155,7 +170,7 @@ def test_only_the_crossing_measures_may_fail():
 
 
 def test_without_forcing_needs_both_sources():
-    deck = fill(BENCH.read_text(), WEAK_KEEPER, Path("/pdk"))
+    deck = fill(BENCH.read_text(), [WEAK_KEEPER], Path("/pdk"))
     assert not any(FORCING.match(line) for line in without_forcing(deck).splitlines())
     with pytest.raises(AssertionError, match="exactly two"):
         without_forcing(without_forcing(deck))

@@ -1,4 +1,6 @@
 import re
+import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -85,3 +87,65 @@ def test_write_refuses_a_stranger_port(tmp_path):
         verilog.write(TAP, ["A", "VGND", "VPWR"], None, None, None, None, out, "test")
     assert str(out) in str(error.value)
     assert not out.exists()
+
+
+# the dual-rail view: x wherever a pair is not complementary
+
+XOR = "birow_r333__cplxor2_1"
+XOR_BENCH = """`timescale 1ns / 1ps
+module bench;
+    reg A, A_N, B, B_N;
+    wire X, Y;
+    integer k;
+    birow_r333__cplxor2_1 dut (.A(A), .A_N(A_N), .B(B), .B_N(B_N), .X(X), .Y(Y));
+    initial begin
+        for (k = 0; k < 16; k = k + 1) begin
+            {A, A_N, B, B_N} = k;
+            #1 $display("%b%b%b%b %b %b", A, A_N, B, B_N, X, Y);
+        end
+        $finish;
+    end
+endmodule
+"""
+
+
+def simulate(model, tmp_path):
+    """Each of the 16 input states of the model: {"A A_N B B_N": (X, Y)} as iverilog prints them."""
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            pytest.fail(f"{tool} is not installed, so the dual-rail view cannot be simulated")
+    bench = tmp_path / "bench.v"
+    bench.write_text(XOR_BENCH)
+    run = subprocess.run(["iverilog", "-o", str(tmp_path / "bench.vvp"), str(bench), str(model)],
+                         capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    run = subprocess.run(["vvp", "-n", str(tmp_path / "bench.vvp")], capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    found = {}
+    for line in run.stdout.splitlines():
+        fields = line.split()
+        if len(fields) == 3 and len(fields[0]) == 4:
+            found[fields[0]] = (fields[1], fields[2])
+    assert len(found) == 16, run.stdout
+    return found
+
+
+def test_dual_rail_view_gives_x_on_a_pair_that_is_not_complementary(tmp_path):
+    found = simulate(ROOT / f"lib/verilog/{XOR}.v", tmp_path)
+    for state, (x, y) in found.items():
+        a, a_n, b, b_n = (int(bit) for bit in state)
+        if a != a_n and b != b_n:
+            assert (x, y) == (str(a ^ b), str(1 - (a ^ b))), state
+        else:
+            assert (x, y) == ("x", "x"), state
+
+
+def test_dual_rail_view_without_the_guard_would_pass_a_miswired_pair(tmp_path):
+    # the same model with the guard taken out: A joined to A_N then reads as a plain XOR, which the guard prevents
+    text = (ROOT / f"lib/verilog/{XOR}.v").read_text()
+    plain = re.sub(r"assign (\w) = .*\? \((.*)\) : 1'bx;", r"assign \1 = \2;", text)
+    assert plain != text
+    model = tmp_path / "plain.v"
+    model.write_text(plain)
+    found = simulate(model, tmp_path)
+    assert found["1101"] == ("1", "0")

@@ -17,6 +17,10 @@ The cell sits between ideal sources. VPWR and VPB are separate sources at the co
 
 For each arc the input rises and later falls back, with every other input held at one side state, so one transient gives both output edges. After each ramp the run waits 1 us (`settle_ns` in `templates/grid.toml`), the time that the specification gives each vector. A shorter wait cut off the slow tail of the first, two-nMOS mux's pass node, which charged through a device in weak inversion, and left 6.7 fJ of the 9.9 fJ that signoff's arcs check measured for that `pmux2i_1` at `ss_100C_1v60`. Each edge's window runs from the start of its ramp to 0.1 ns before the next ramp, and the output must be within 2% of its rail at the window's end or the command fails. The gap matters: with `wrdata`'s default of 9 digits for time, a window that ended exactly at the next ramp read its standing current from that ramp's first sample, which put up to 31% of error into `fall_power` at some slews. The session now prints 15 digits (`numdgt`), because with 1 us windows two time points closer than 9 digits could tell apart would otherwise print as one. Where an input has several side states that let it turn the output over, every side state is run at every grid point and each table entry comes from the slowest one there.
 
+A cell with several outputs takes the table's load on the arc's own output only, and the least load of the grid on the others, so that another output's C V^2 never lands in this arc's energy. With both outputs of `cplxor2_1` at the swept load, the 165 fF point read 577 fJ for A on X where signoff's arcs check measured 42 fJ: Y rose on every fall of X and charged its own 165 fF.
+
+A dual-rail cell names each complement input in its `logic.toml` (`complements = { A_N = "A", B_N = "B" }`). The functions are written in the true inputs alone, and arcs run from them. The complement's source is the mirror of its true pin's, so the pair switches together, as signoff's `legal` key has them switch, and every side state and leakage state holds each pair complementary. The complement's capacitance comes from the charge through its own source over the same edge, with rise and fall the other way round. The Liberty gives it as an input pin with its capacitance and no arc.
+
 | figure | definition |
 |---|---|
 | delay | input at 50% of the supply to output at 50% |
@@ -51,6 +55,7 @@ Measured with `/usr/bin/time` on `birow characterise` with the 1 us windows, one
 |---|---|---|---|
 | `inv_1` | 49 transients, 2 operating points | 7.6 s wall, 7.6 s CPU | 7.7 s wall, 7.7 s CPU |
 | `pmux2i_1` | 294 transients (3 arcs, 2 side states each), 8 operating points | 31.4 s wall, 31.4 s CPU | 28.8 s wall, 28.8 s CPU |
+| `cplxor2_1` | 392 transients (4 arcs, 2 side states each), 4 operating points | 45.0 s wall, 44.9 s CPU | 53.8 s wall, 53.5 s CPU |
 
 About 8 s of each is the model load.
 

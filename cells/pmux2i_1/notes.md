@@ -47,7 +47,7 @@ Note that A1's li1 route on track 1 lies in the band that VGND holds, which the 
 
 ## Results on the layout
 
-These are the restore figures that `signoff run signoff/birow.toml` printed for the extracted, tuned layout committed with these notes (its `spec/values.csv`). The logic column is signoff's logic check on the same netlist.
+These are the restore figures that `signoff run signoff/birow.toml` printed for the extracted, tuned layout committed with these notes (its `spec/values.csv`), from the run before `cplxor2_1` joined the bench. The bench now prints the worst of the pass cells, and the mux's own margin is its `margin_mux` line, which the later runs left unchanged. The logic column is signoff's logic check on the same netlist.
 
 | corner | vm_v (V) | pass_high_v (V) | margin_frac | settle_ns | logic |
 |---|---|---|---|---|---|

@@ -150,10 +150,11 @@ exists. Each rule is a requirement on the part when it is built.
      - At ss, -40 C and a 0.4 V swing, a bench that holds A low and then high takes its
        low result from the operating point. A weak pull-up from VDDL could then leave
        the output high after A falls again, and no row would fail.
-     - Not built yet. The shifter bench must drive A low, high, low, high and take
-       ``converts`` only from windows that follow an input edge, with a correct low and
-       a correct high among them.
-     - ``release1:shifter_bench_sequence``
+     - Fixed in the shifter bench, which drives A low, high, low, high and takes
+       ``converts`` from the ends of the three windows that follow an input edge: high,
+       low, high.
+     - ``tests/test_shifter_bench.py``: the shifter schematic with its sink taken out
+       latches high and prints ``converts = 0``.
    * - 2
      - Inserted buffers in the wrong supply region
      - A buffer that the flow puts on ``iso`` in the ``VDDL_SW`` rows loses its supply

@@ -1,3 +1,5 @@
+import os
+import shutil
 from pathlib import Path
 
 import pytest
@@ -20,3 +22,14 @@ def rows333():
 @pytest.fixture(scope="session")
 def rules():
     return load_rules(ROOT / "rules/sky130.toml")
+
+
+@pytest.fixture(scope="session")
+def pdk_root():
+    """The kit's install, for the tests that run ngspice on our benches."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        pytest.fail("PDK_ROOT is not set, so the benches have no sky130A models")
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    return Path(root).resolve()

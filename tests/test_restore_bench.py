@@ -1,12 +1,11 @@
 """The restore bench at fs_025C_0v60 with plain ngspice, on a mux whose keeper hides a weak pass device and on the pass cells."""
 
-import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+
+import benchrun
 from printed import printed
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -24,8 +23,6 @@ MAY_FAIL = ("rise_data0", "rise_data1", "rise_select1", "rise_select0",
             "fall_data0", "fall_data1", "fall_select1", "fall_select0",
             "rise_n1_a", "rise_n2_a", "rise_n1_b", "rise_n2_b", "fall_n1_a", "fall_n2_a", "fall_n1_b", "fall_n2_b")
 FORCING = re.compile(r"(?i)^vforce\w*\s")
-ERRORS = re.compile(r"(?im)^.*\b(error|failed|no such vector|not available|undefined)\b.*$")
-FAILED_MEASURE = re.compile(r"(?i)^\s*(?:error: measure\s+(\w+)\s|\.?meas\w*\s+\w+\s+(\w+)\s.*failed!)")
 
 
 def schematic(folder, cell):
@@ -61,38 +58,9 @@ def parse(text, names):
     return printed(text, names, "the bench")
 
 
-def unexpected_errors(log):
-    """ngspice's error lines, less the failed crossing measures that the bench expects."""
-    found = []
-    for match in ERRORS.finditer(log):
-        line = match.group(0)
-        measure = FAILED_MEASURE.match(line)
-        if not (measure and (measure.group(1) or measure.group(2)).lower() in MAY_FAIL):
-            found.append(line.strip())
-    return found
-
-
 def simulate(folder, name, deck):
     """The bench's figures from one ngspice run in folder (about 10 s, most of it loading the models)."""
-    (folder / f"{name}.spice").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", f"{name}.spice"], cwd=folder, stdin=subprocess.DEVNULL,
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
-                            env=dict(os.environ, OMP_NUM_THREADS="1"))
-    (folder / f"{name}.log").write_text(result.stdout)
-    assert result.returncode == 0, f"ngspice exited with {result.returncode}; log in {folder}"
-    errors = unexpected_errors(result.stdout)
-    assert not errors, f"ngspice said: {errors[0]}; log in {folder}"
-    return parse(result.stdout, FIGURES)
-
-
-@pytest.fixture(scope="module")
-def pdk_root():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        pytest.fail("PDK_ROOT is not set, so the bench has no sky130A models")
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    return Path(root).resolve()
+    return benchrun.simulate(folder, name, deck, MAY_FAIL, FIGURES, "the bench")
 
 
 @pytest.fixture(scope="module")
@@ -164,9 +132,9 @@ def test_parse_fails_a_missing_or_unparsable_line():
 def test_only_the_crossing_measures_may_fail():
     log = ("Error: measure  rise_data0  trig(TARG) : out of interval\n"
            " meas tran rise_data0 trig v(a0_up) val=0.3 rise=1 targ v(xrise_data0.p) val=0.37 rise=1 failed!\n")
-    assert unexpected_errors(log) == []
-    assert unexpected_errors("Error: measure  switch_point  when(WHEN) : out of interval\n")
-    assert unexpected_errors("Error: no such vector margin_frac\n")
+    assert benchrun.unexpected_errors(log, MAY_FAIL) == []
+    assert benchrun.unexpected_errors("Error: measure  switch_point  when(WHEN) : out of interval\n", MAY_FAIL)
+    assert benchrun.unexpected_errors("Error: no such vector margin_frac\n", MAY_FAIL)
 
 
 def test_without_forcing_needs_both_sources():

@@ -1,0 +1,137 @@
+"""The shifter bench with plain ngspice on netlists that stand in for lsbuf_lh_1 before its layout exists."""
+
+import re
+from pathlib import Path
+
+import pytest
+
+import benchrun
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCH = ROOT / "benches/shifter.spice"
+SCHEMATIC = ROOT / "cells/lsbuf_lh_1/schematic.spice"
+CROSS_COUPLED = ROOT / "tests/cases/shifter_cross_coupled.spice"
+NO_SINK = ROOT / "tests/cases/lsbuf_lh_1_no_sink.spice"
+CELL = "birow_r333__lsbuf_lh_1"
+
+FIGURES = ("converts", "rise_ns", "fall_ns", "delay_ns", "energy_fj", "static_na")
+# the bench's edge measures, which fail where the output never crosses
+MAY_FAIL = ("rise_delay", "fall_delay")
+WAVES = ("v(a)", "v(x)", "v(vpwr)", "v(vddl)", "i(vpwr)", "i(vddl)")
+
+
+def fill(netlist, pdk_root, process="tt", temp=25, vdd=1.8, vddl=0.4, waves=None):
+    """The bench as signoff would run it, and with waves, also writing those vectors for a second reading."""
+    title, *body = BENCH.read_text().splitlines()
+    head = [title,
+            f'.lib "{pdk_root}/sky130A/libs.tech/combined/sky130.lib.spice" {process}',
+            f".temp {temp}",
+            f".param vdd={vdd}",
+            f".param vddl={vddl}",
+            f'.include "{netlist}"']
+    if waves:
+        at = body.index("let supply = v(vpwr)[0]")
+        body = body[:at] + [f"wrdata {waves} {' '.join(WAVES)}"] + body[at:]
+    return "\n".join(head + body) + "\n"
+
+
+def simulate(folder, name, deck):
+    """The bench's figures from one ngspice run in folder (about 10 s, most of it loading the models)."""
+    return benchrun.simulate(folder, name, deck, MAY_FAIL, FIGURES, "the shifter bench")
+
+
+@pytest.fixture(scope="module")
+def schematic(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("lsbuf")
+    text, count = re.subn(r"(?im)^\.subckt\s+lsbuf_lh_1\b", f".subckt {CELL}", SCHEMATIC.read_text())
+    assert count == 1, f"{SCHEMATIC} should define lsbuf_lh_1 once"
+    netlist = folder / f"{CELL}.spice"
+    netlist.write_text(text)
+    return netlist
+
+
+# conversion
+
+def test_cross_coupled_converts_from_0v6(tmp_path, pdk_root):
+    assert simulate(tmp_path, "cross", fill(CROSS_COUPLED, pdk_root, vddl=0.6))["converts"] == 1
+
+
+def test_cross_coupled_cannot_convert_from_0v15(tmp_path, pdk_root):
+    figures = simulate(tmp_path, "cross", fill(CROSS_COUPLED, pdk_root, vddl=0.15))
+    assert figures["converts"] == 0
+    assert figures["delay_ns"] == 50000       # the whole window stands for a crossing that never came
+
+
+def test_stage_that_latches_high(tmp_path, pdk_root):
+    # the first high goes through; with nothing to pull OB down again, the low after it never comes
+    assert simulate(tmp_path, "no_sink", fill(NO_SINK, pdk_root))["converts"] == 0
+
+
+def test_schematic_converts_at_tt(tmp_path, pdk_root, schematic):
+    figures = simulate(tmp_path, "schematic", fill(schematic, pdk_root))
+    assert figures["converts"] == 1
+    assert 0 < figures["delay_ns"] < 50000
+
+
+# the delay and energy read a second time, in Python, from the same run's waves
+
+def crossing(time, values, level, rising, after):
+    for k in range(1, len(time)):
+        if time[k] <= after:
+            continue
+        a, b = values[k - 1], values[k]
+        if (a < level <= b) if rising else (a > level >= b):
+            return time[k - 1] + (level - a) / (b - a) * (time[k] - time[k - 1])
+    raise AssertionError(f"no {'rising' if rising else 'falling'} crossing of {level} after {after}")
+
+
+def integral(time, values, start, stop):
+    total = 0.0
+    for k in range(1, len(time)):
+        t0, t1 = max(time[k - 1], start), min(time[k], stop)
+        if t1 <= t0:
+            continue
+        share = lambda t: values[k - 1] + (values[k] - values[k - 1]) * (t - time[k - 1]) / (time[k] - time[k - 1])
+        total += (share(t0) + share(t1)) / 2 * (t1 - t0)
+    return total
+
+
+def at(time, values, when):
+    return next(values[k - 1] + (values[k] - values[k - 1]) * (when - time[k - 1]) / (time[k] - time[k - 1])
+                for k in range(1, len(time)) if time[k] >= when)
+
+
+def test_delay_and_energy_read_again(tmp_path, pdk_root, schematic):
+    # at fs and -40 C the two edges differ by a third, so each is checked on its own
+    waves = tmp_path / "waves.txt"
+    figures = simulate(tmp_path, "waves", fill(schematic, pdk_root, process="fs", temp=-40, waves=waves))
+    rows = [[float(word) for word in line.split()] for line in waves.read_text().splitlines() if line.strip()]
+    # wrdata writes time before each vector
+    time = [row[0] for row in rows]
+    a, x, vpwr, vddl, ipwr, iddl = ([row[2 * k + 1] for row in rows] for k in range(len(WAVES)))
+
+    # delays: A at half of VDDL to X at half of VPWR, the rising edge at 50 us and the falling one at 100 us
+    rise = crossing(time, x, 0.9, True, 50e-6) - crossing(time, a, 0.2, True, 49e-6)
+    fall = crossing(time, x, 0.9, False, 100e-6) - crossing(time, a, 0.2, False, 99e-6)
+    assert abs(rise - fall) > 0.2 * max(rise, fall)
+    assert figures["rise_ns"] == pytest.approx(rise * 1e9, rel=0.01)
+    assert figures["fall_ns"] == pytest.approx(fall * 1e9, rel=0.01)
+    assert figures["delay_ns"] == pytest.approx(max(rise, fall) * 1e9, rel=0.01)
+
+    # energy: each edge over three times the slower delay, at least 1 us, less its power at the end
+    window = min(max(3 * max(rise, fall), 1e-6), 49e-6)
+    power = [-(p * i + l * j) for p, i, l, j in zip(vpwr, ipwr, vddl, iddl)]
+    energy = sum(integral(time, power, start, start + window) - at(time, power, start + window) * window
+                 for start in (50e-6, 100e-6))
+    assert figures["energy_fj"] == pytest.approx(energy * 1e15, rel=0.02)
+
+    # static current: the larger of the two states at the ends of the windows
+    static = max(-(at(time, ipwr, when) + at(time, iddl, when)) for when in (99.9e-6, 149.9e-6))
+    assert figures["static_na"] == pytest.approx(static * 1e9, rel=0.01)
+
+
+def test_unexpected_errors_let_only_the_edge_measures_through():
+    log = (" meas tran rise_delay trig v(a) val=0.2 rise=1 targ v(x) val=0.9 rise=1 failed!\n"
+           "Error: measure  fall_delay  trig(TARG) : out of interval\n")
+    assert benchrun.unexpected_errors(log, MAY_FAIL) == []
+    assert benchrun.unexpected_errors(log + "Error: no such vector i(vddl)\n", MAY_FAIL) == ["Error: no such vector i(vddl)"]

@@ -62,5 +62,6 @@ The shifter bench (`benches/shifter.spice`) on this schematic, run with plain ng
 
 - The static current is the price of a stage that tracks its input device. At ff, 125 C and 0.6 V it is 10 uA, against well under 1 nA for a latch.
 - The bench's energy figure is not yet a fair one for this stage. Each edge's window is three times the slower delay, at least 1 us, less the standing power at its end. Where a static current of uA settles more slowly than the edge, that subtraction leaves the figure negative at 6 of the 16 points.
-- The kit's `sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4`, wrapped in the same ports and run on the same bench, converted at none of the 16 points. With VDDL at 1.8 V its X stayed near 0.9 V. This suggests that the wrapper or the bench does not drive that netlist as the kit intends, so no comparison with it is given yet.
+- The kit's `sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4` cannot be run from the kit's netlist. Its output pull-downs lead to an internal node (`a_424_82#`) that no device joins to VGND, so X stayed near 0.9 V even with VDDL at 1.8 V. The report beside the kit waits for the drawn cell, and for a way to run the kit's x4 cell.
+- The kit's x1 cell, `sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1`, does run from its netlist. On the same bench, wrapped in our ports, it converted at 4 of the 16 points: ff and fs at 125 C, at both swings, with delays of 0.7 us to 18.7 us. This schematic converts at all 16.
 - Mismatch (`shifter_mismatch`) has not been run.

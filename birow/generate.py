@@ -137,11 +137,13 @@ class Description:
     taps: list = field(default_factory=list)
     inputs: list = field(default_factory=list)
     routes: list = field(default_factory=list)
+    straps: list = field(default_factory=list)      # columns where the template's met2 strap comes down to li1
 
     @property
     def columns(self):
         used = [c for s in self.strips for c in s.columns] + [t.column for t in self.taps]
-        return 1 + max(used + [i.column for i in self.inputs] + [c for r in self.routes for c in r.columns] + [0])
+        return 1 + max(used + [i.column for i in self.inputs] + [c for r in self.routes for c in r.columns]
+                       + self.straps + [0])
 
 
 def _table_list(path, data, name):
@@ -222,6 +224,9 @@ def load(path):
         description.routes.append(Route(number, _net(path, entry, "net", prefix), sorted(columns),
                                         _integer(path, entry, "track", prefix), layer))
 
+    for number, entry in enumerate(_table_list(path, data, "strap"), 1):
+        description.straps.append(_integer(path, entry, "column", f"strap[{number}].", None))
+
     # strips of one side keep to columns of their own
     for side in ("n", "p"):
         taken = {}
@@ -261,6 +266,7 @@ class Drawing:
         self.joins = []          # (net, [columns]) that one piece of metal or poly joins
         self.pins = []           # (net, x, y)
         self.pads = {}           # (column, net) -> y of a poly contact on that column
+        self.metal = []          # (net, met1 rectangles) of each met1 route
         self.bars = {}           # (column, net) -> gate columns that a contact's poly bar reaches
 
     def x(self, column):
@@ -377,24 +383,28 @@ class Drawing:
         return [c for c in (column - 1, column + 1) if net in self.gates.get(c, {})]
 
     def gate_contacts(self):
-        """A poly contact for every input, and for every route that ends on a gate or beside one. A contact beside
-        its gate sits over the neighbouring diffusion column, between the strips, with a poly bar to the gate."""
+        """A poly contact for every input, and for every route or strap tie that ends on a gate or beside one. A
+        contact beside its gate sits over the neighbouring diffusion column, between the strips, with a poly bar to
+        the gate."""
         lowest, highest = self.contact_range()
         for entry in self.d.inputs:
             track = self.track_y(entry.track)
             self.pads[entry.column, entry.net] = min(max(track, lowest), highest)
             self.bars[entry.column, entry.net] = self.beside(entry.column, entry.net) + \
                 [entry.column] * (entry.net in self.gates.get(entry.column, {}))
-        for route in self.d.routes:
-            track = self.track_y(route.track)
-            for column in route.columns:
-                if (column, route.net) in self.pads or (column, route.net) in self.wires:
+        strap = self.template.strap
+        ends = [(route.net, route.columns, self.track_y(route.track)) for route in self.d.routes]
+        if self.d.straps and strap is not None:
+            ends.append((strap.net, self.d.straps, strap.y))
+        for net, columns, track in ends:
+            for column in columns:
+                if (column, net) in self.pads or (column, net) in self.wires:
                     continue
-                if route.net in self.gates.get(column, {}):
-                    self.pads[column, route.net] = min(max(track, lowest), highest)
-                elif self.beside(column, route.net):
-                    self.pads[column, route.net] = min(max(track, lowest), highest)
-                    self.bars[column, route.net] = self.beside(column, route.net)
+                if net in self.gates.get(column, {}):
+                    self.pads[column, net] = min(max(track, lowest), highest)
+                elif self.beside(column, net):
+                    self.pads[column, net] = min(max(track, lowest), highest)
+                    self.bars[column, net] = self.beside(column, net)
 
     # poly: one line per gate net and column, capped past the outermost diffusion and out to its contacts
 
@@ -513,6 +523,7 @@ class Drawing:
                 if min(r.y0 for r in rects) < rail or max(r.y1 for r in rects) > self.height - rail:
                     raise BirowError(self.path, f"field '{prefix}track' puts the met1 of {route.net} on a rail")
                 metal.append((route.net, rects))
+                self.metal.append((route.net, rects))
                 for rect in rects:
                     self.painter.paint("metal1", rect, under=True)
                 for column in route.columns:
@@ -530,6 +541,50 @@ class Drawing:
                 if y - half < high + self.li_space and low < y + half + self.li_space:
                     raise BirowError(self.path, f"the li1 route[{route.number}] of {route.net} would cross {net} on "
                                                 f"column {column}; a met1 route can")
+
+    # strap ties: the template's met2 strap comes down to a column's li1 through via1, a met1 pad and an mcon
+
+    def straps(self):
+        if not self.d.straps:
+            return
+        strap = self.template.strap
+        if strap is None:
+            raise BirowError(self.path, f"field 'strap' ties to a strap, but the {self.template.name} template has none")
+        if strap.net not in self.d.ports:
+            raise BirowError(self.path, f"field 'strap' ties the {strap.net} strap, which is not one of the ports")
+        half, y = self.half, strap.y
+
+        # Magic's via1 carries its own metal around the cut: it needs the cut and the enclosure on every side
+        cut_half = self.rules.value("width", "via") // 2
+        via = cut_half + self.rules.named("via.4a")
+        space = self.rules.value("spacing", "m1", "m1")
+        for number, column in enumerate(self.d.straps, 1):
+            if (column, strap.net) not in self.wires:
+                raise BirowError(self.path, f"field 'strap[{number}].column': column {column} holds no diffusion, "
+                                            f"gate or contact of {strap.net}")
+            # Magic keeps mcon and via1 on one plane, so the via sits beside the mcon, on the strap, with a met1
+            # pad over both; the mcon lands on the column's li1 at the strap's y
+            x = self.x(column)
+            if any(layer in ("ndiffc", "pdiffc") and tile.x0 < x < tile.x1 and tile.y0 < y + half and y - half < tile.y1
+                   for layer, tile in self.painter.tiles):
+                raise BirowError(self.path, f"strap[{number}] on column {column} would put its mcon on a diffusion "
+                                            "contact")
+            side = 1 if column < self.d.columns - 1 else -1
+            via_x = x + side * (via + half + 1)
+            low, high = sorted((x, via_x))
+            pad = Rect(low - max(half + self.rules.named("m1.5"), cut_half + self.rules.named("via.5a")),
+                       y - max(half + self.rules.named("m1.4"), via),
+                       high + max(half + self.rules.named("m1.5"), cut_half + self.rules.named("via.5a")),
+                       y + max(half + self.rules.named("m1.4"), via))
+            for other, found in self.metal:
+                if any(pad.y0 < b.y1 + space and b.y0 < pad.y1 + space and pad.x0 < b.x1 + space and b.x0 < pad.x1 + space
+                       for b in found):
+                    raise BirowError(self.path, f"strap[{number}] on column {column} runs into the met1 route of {other}")
+            self.wires[column, strap.net].append((y - half, y + half))
+            self.painter.paint("viali", Rect(x - half, y - half, x + half, y + half))
+            self.painter.paint("metal1", pad, under=True)
+            self.painter.paint("via1", Rect(via_x - via, y - via, via_x + via, y + via))
+        self.joins.append((strap.net, list(self.d.straps)))
 
     # li1 on every column: one wire per net, from its lowest to its highest reach
 
@@ -549,7 +604,8 @@ class Drawing:
             low = min(a for a, _ in spans)
             high = max(b for _, b in spans)
             self.painter.paint("locali", Rect(x - half, low, x + half, high), under=True)
-            if net in self.d.ports and net not in RAILS and not any(p[0] == net for p in self.pins):
+            strap = self.template.strap.net if self.template.strap else None
+            if net in self.d.ports and net not in RAILS and net != strap and not any(p[0] == net for p in self.pins):
                 self.pins.append((net, x, self.template.tracks_y.nearest((low + high) // 2)))
 
     def connected(self):
@@ -576,7 +632,7 @@ class Drawing:
         for name in d.ports:
             if name in ("VGND", "VNB"):
                 port_map[name] = Port(order[name], "nsew", "ground", "bidirectional")
-            elif name in ("VPWR", "VPB"):
+            elif name in ("VPWR", "VPB") or (self.template.strap is not None and name == self.template.strap.net):
                 port_map[name] = Port(order[name], "nsew", "power", "bidirectional")
             else:
                 direction = d.directions.get(name)
@@ -584,7 +640,8 @@ class Drawing:
                     raise BirowError(self.path, f"pin {name} needs a direction (input or output) under [pins]")
                 port_map[name] = Port(order[name], "nsew", "signal", direction)
         labels = [PortLabel(net, "locali", x, y, port_map[net]) for net, x, y in self.pins if net in port_map]
-        missing = [n for n in d.ports if n not in ("VGND", "VPWR", "VPB", "VNB") and n not in {p.name for p in labels}]
+        supplies = ("VGND", "VPWR", "VPB", "VNB") + ((self.template.strap.net,) if self.template.strap else ())
+        missing = [n for n in d.ports if n not in supplies and n not in {p.name for p in labels}]
         if missing:
             raise BirowError(self.path, f"ports {', '.join(missing)} reach no li1")
 
@@ -604,6 +661,7 @@ def generate(sticks_path, template, rules, library="birow_r272"):
     drawing.poly()
     drawing.contacts()
     drawing.routes()
+    drawing.straps()
     drawing.connected()
     drawing.column_wires()
     return place(drawing.cell(library), template, template, rules, sticks_path)

@@ -52,7 +52,11 @@ class Axis:
                 self.planes.append(planes)
 
     def anchor(self, value, planes=ALL_PLANES):
-        """(band index, offset from the band's low edge) for a coordinate on these planes."""
+        """(band index, offset from the band's low edge) for a coordinate on these planes: the band that holds it,
+        else the band it is hung from, else the nearest."""
+        for index, band in enumerate(self.bands):
+            if self.planes[index] & planes and band.low <= value <= band.high:
+                return index, value - band.low
         for plane in planes:
             if (value, plane) in self.hangs:
                 index = self.hangs[value, plane]
@@ -61,8 +65,6 @@ class Axis:
         for index, band in enumerate(self.bands):
             if not self.planes[index] & planes:
                 continue
-            if band.low <= value <= band.high:
-                return index, value - band.low
             distance = band.low - value if value < band.low else value - band.high
             if best is None or distance < best[0]:
                 best = (distance, index)
@@ -112,11 +114,22 @@ class Placer:
         if not 0 <= well_shift <= rise:
             raise BirowError(self.path, "the target nwell edge moves outside the extra row height")
 
-        axis = Axis([(s.rect.y0, s.rect.y1, planes_of(s.layer) | WELL) for s in shapes if s.rigid],
-                    [(0, ALL_PLANES), (source.height, ALL_PLANES), (source.nwell_edge, {"well"})])
-        for value, shift in ((0, 0), (source.height, rise), (source.nwell_edge, well_shift)):
+        landmarks = [(0, ALL_PLANES), (source.height, ALL_PLANES), (source.nwell_edge, {"well"})]
+        fixed = [(0, 0, False), (source.height, rise, False), (source.nwell_edge, well_shift, False)]
+
+        # a cell tied to the low-supply strap keeps its vias on the strap, which each template draws at its own y:
+        # the band that holds them moves as a whole
+        if source.strap is not None and source.strap.net in self.cell.ports:
+            if target.strap is None or target.strap.net != source.strap.net:
+                raise BirowError(self.path, f"the cell is tied to the {source.strap.net} strap, which the "
+                                            f"{target.name} template does not have")
+            landmarks.append((source.strap.y, {"metal1", "metal2", "locali"}))
+            fixed.append((source.strap.y, target.strap.y - source.strap.y, True))
+
+        axis = Axis([(s.rect.y0, s.rect.y1, planes_of(s.layer) | WELL) for s in shapes if s.rigid], landmarks)
+        for value, shift, held in fixed:
             band = axis.bands[axis.find(value)]
-            if band.low != band.high:
+            if band.low != band.high and not held:
                 raise BirowError(self.path, f"a contact or gate crosses y = {value * UNIT_UM:.3f} um, "
                                             "which the template moves")
             band.fixed = shift
@@ -579,6 +592,12 @@ def draw(cell, shapes, points, width, template, implant, rules, path):
             x = cut.x1
         by_layer["locali"].append(Rect(x, edge - half_li, width, edge + half_li))
 
+    # the low-supply strap across the whole cell, for a cell tied to it
+    strap = template.strap
+    if strap is not None and strap.net in cell.ports:
+        half = strap.width // 2
+        by_layer.setdefault("metal2", []).append(Rect(0, strap.y - half, width, strap.y + half))
+
     order = ["nwell", "pwell", "nmos", "nmoslvt", "pmos", "pmoshvt", "pmoslvt", "ndiff", "pdiff", "psubdiff",
              "nsubdiff", "ndiffc", "pdiffc", "psubdiffcont", "nsubdiffcont", "poly", "polycont", "locali",
              "viali", "metal1", "via1", "metal2"]
@@ -597,6 +616,8 @@ def draw(cell, shapes, points, width, template, implant, rules, path):
         rails["VPB"] = (height, "nwell", "power")
     if "pwell" in by_layer:
         rails["VNB"] = (0, "pwell", "ground")
+    if strap is not None and strap.net in cell.ports:
+        rails[strap.net] = (strap.y, "metal2", "power")
     for name, (y, layer, use) in rails.items():
         port = cell.ports.get(name)
         if port is None:

@@ -186,7 +186,8 @@ def bounding(rects):
 
 
 def is_rail(layer, rect, height, template):
-    """Rail geometry that the template draws again on the target: li1, mcon and met1 along the cell's edges."""
+    """Rail geometry that the template draws again on the target: li1, mcon and met1 along the cell's edges, and
+    the met2 of the low-supply strap."""
     half_li = 17
     half_m1 = template.rail_width // 2
     for edge in (0, height):
@@ -194,6 +195,10 @@ def is_rail(layer, rect, height, template):
             return True
         if layer in ("locali", "viali") and rect.y0 >= edge - half_li and rect.y1 <= edge + half_li:
             return True
+    strap = template.strap
+    if strap is not None and layer == "metal2":
+        half = strap.width // 2
+        return rect.y0 >= strap.y - half and rect.y1 <= strap.y + half
     return False
 
 
@@ -250,6 +255,8 @@ def recover(mag, template, path, name=None):
             continue
         ports.setdefault(label.text, label.port)
         if label.text in RAIL_NETS or label.text in BODY_NETS:
+            continue
+        if template.strap is not None and label.text == template.strap.net and label.layer == "metal2":
             continue
         x = (label.rect.x0 + label.rect.x1) // 2
         y = (label.rect.y0 + label.rect.y1) // 2

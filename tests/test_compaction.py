@@ -203,3 +203,15 @@ def test_enclosure_keeps_its_width_beside_a_nearer_band(rows272, rules):
     contact = next(s.rect for s in placed if s.layer == "polycont")
     left = next(s.rect for s in placed if s.layer == "locali" and s.rect.x1 == contact.x0)
     assert left.width == 16
+
+
+# a cell tied to the strap keeps its via on the strap
+
+def test_strap_tie_needs_the_strap_on_the_target(rows272, rows333, rules):
+    from dataclasses import replace
+    from birow.generate import generate
+    from birow.place import place
+    from birow.sticks import recover
+    source = recover(generate(CASES / "strap_tie/sticks.toml", rows272, rules), rows272, "case")
+    with pytest.raises(BirowError, match="tied to the VDDL strap, which the rows333 template does not have"):
+        place(source, rows272, replace(rows333, strap=None), rules, "case")

@@ -164,3 +164,77 @@ def test_inverter_input_pad_keeps_both_sides(rows272, rules):
     contact, = mag.layers["polycont"]
     left, right, _, _ = pad_enclosure(mag, contact)
     assert (left, right) == (16, 16)
+
+
+# the VDDL strap and the via that ties a column to it
+
+STRAP_TIE = CASES / "strap_tie/sticks.toml"
+
+
+def centre(rect):
+    return (rect.x0 + rect.x1) // 2, (rect.y0 + rect.y1) // 2
+
+
+def test_strap_tie_on_both_templates(tmp_path, rows272, rows333, rules):
+    from birow import magfile
+    from birow.cli import main
+    source = tmp_path / "birow_r272__strap_tie.mag"
+    target = tmp_path / "birow_r333__strap_tie.mag"
+    assert main(["generate", str(STRAP_TIE.parent), "--template", str(ROOT / "templates/rows272.toml"),
+                 "--rules", str(ROOT / "rules/sky130.toml"), "--out", str(source)]) == 0
+    assert main(["retarget", str(source), "--from", str(ROOT / "templates/rows272.toml"), "--to",
+                 str(ROOT / "templates/rows333.toml"), "--rules", str(ROOT / "rules/sky130.toml"),
+                 "--out", str(target)]) == 0
+    for path, template in ((source, rows272), (target, rows333)):
+        mag = magfile.read(path)
+        width = mag.bbox().x1
+        strap = template.strap
+        # the strap across the whole cell, on its template's y, with the port on it
+        assert mag.layers["metal2"] == [Rect(0, strap.y - strap.width // 2, width, strap.y + strap.width // 2)]
+        label, = [label for label in mag.labels if label.text == "VDDL"]
+        assert label.layer == "metal2" and label.port.klass == "power"
+        # one via on the strap, as wide as Magic needs to cut a 0.15 um via1 with its 0.055 um of metal
+        via, = mag.layers["via1"]
+        assert (via.width, via.height) == (52, 52) and centre(via)[1] == strap.y
+        # and the mcon beside it, on the gate's column, at the same y
+        mcons = [r for r in mag.layers["viali"] if centre(r)[1] == strap.y]
+        assert len(mcons) == 1 and mcons[0].x1 < via.x0
+
+
+def strap_case(tmp_path, text):
+    folder = tmp_path / "cell"
+    folder.mkdir()
+    (folder / "sticks.toml").write_text(text)
+    return folder / "sticks.toml"
+
+
+def test_strap_on_a_column_without_vddl(tmp_path, rows272, rules):
+    path = strap_case(tmp_path, STRAP_TIE.read_text().replace("[[strap]]\ncolumn = 3", "[[strap]]\ncolumn = 1"))
+    with pytest.raises(BirowError, match=r"strap\[1\].column': column 1 holds no diffusion, gate or contact of VDDL"):
+        generate(path, rows272, rules)
+
+
+def test_strap_without_its_port(tmp_path, rows272, rules):
+    text = STRAP_TIE.read_text().replace('"VDDL"', '"B"')
+    path = strap_case(tmp_path, text.replace('pins = { A = "input", Y = "output" }',
+                                             'pins = { A = "input", B = "input", Y = "output" }'))
+    with pytest.raises(BirowError, match="ties the VDDL strap, which is not one of the ports"):
+        generate(path, rows272, rules)
+
+
+def test_strap_on_a_template_without_one(tmp_path, rows272, rules):
+    from dataclasses import replace
+    with pytest.raises(BirowError, match="the rows272 template has none"):
+        generate(STRAP_TIE, replace(rows272, strap=None), rules)
+
+
+def test_strap_mcon_on_a_diffusion_contact(tmp_path, rows272, rules):
+    # VDDL as the source of the nfet on the right: the strap's y crosses its contact
+    text = STRAP_TIE.read_text().replace('nodes = ["VGND", "A", "Y", "VDDL", "VGND"]', 'nodes = ["VGND", "A", "Y", "B", "VDDL"]')
+    text = text.replace("[[strap]]\ncolumn = 3", "[[strap]]\ncolumn = 4").replace(
+        'pins = { A = "input", Y = "output" }', 'pins = { A = "input", B = "input", Y = "output" }').replace(
+        'ports = ["A", "VDDL"', 'ports = ["A", "B", "VDDL"')
+    text += '\n[[input]]\nnet = "B"\ncolumn = 3\ntrack = 3\n'
+    path = strap_case(tmp_path, text)
+    with pytest.raises(BirowError, match=r"strap\[1\] on column 4 would put its mcon on a diffusion contact"):
+        generate(path, rows272, rules)

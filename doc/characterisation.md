@@ -61,15 +61,15 @@ About 8 s of each is the model load.
 
 ## Cross-check
 
-`tests/test_crosscheck.py` runs a standalone ngspice deck (`tests/cases/inv_1_crosscheck.spice`) on the extracted `inv_1` at `tt_025C_1v80` and slew and load index 2. It measures with ngspice's own `meas` and `op` and shares no code with the characteriser. Its figures against the committed Liberty, from a run of the deck on the layout in which the placer keeps each contact's enclosures:
+`tests/test_crosscheck.py` runs a standalone ngspice deck (`tests/cases/inv_1_crosscheck.spice`) on the extracted `inv_1` at `tt_025C_1v80` and slew and load index 2. It measures with ngspice's own `meas` and `op` and shares no code with the characteriser. Its figures against the committed Liberty, from a run of the deck on the committed layout:
 
 | figure | Liberty | deck | difference | bound |
 |---|---|---|---|---|
-| `cell_fall` | 0.10165 ns | 0.10163 ns | -0.02% | 3% |
-| `cell_rise` | 0.14970 ns | 0.14954 ns | -0.11% | 3% |
-| `rise_transition` | 0.16358 ns | 0.16254 ns | -0.63% | 3% |
-| `rise_capacitance` of A | 2.563 fF | 2.575 fF | +0.46% | 5% |
-| `rise_power` + `fall_power` | 6.193 fJ | 6.285 fJ | +1.48% | 5% |
+| `cell_fall` | 0.10165 ns | 0.10164 ns | -0.01% | 3% |
+| `cell_rise` | 0.14984 ns | 0.14957 ns | -0.18% | 3% |
+| `rise_transition` | 0.16362 ns | 0.16258 ns | -0.64% | 3% |
+| `rise_capacitance` of A | 2.561 fF | 2.572 fF | +0.43% | 5% |
+| `rise_power` + `fall_power` | 6.210 fJ | 6.301 fJ | +1.47% | 5% |
 | leakage, A high | 0.5044 nW | 0.5044 nW | 0.00% | 5% |
 | leakage, A low | 0.2081 pW | 0.2081 pW | 0.00% | 5% |
 

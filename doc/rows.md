@@ -47,6 +47,12 @@ Every pin on a band is checked at the place that the band finally takes, so a pi
 
 Rails, their mcons and the rail and well labels are not placed but drawn again from the target template.
 
+## Low-supply strap
+
+A cell that takes VDDL carries it on a met2 strap across its whole width, at the y that its template fixes (0.555 um and 0.30 um wide on both templates), so that abutted cells form one strap. A stick description ties a column to the strap with a `[[strap]]` entry. The generator then puts an mcon on that column's li1 at the strap's y, a via1 beside it on the strap, and a met1 pad over both. Magic keeps mcon and via1 on one plane, so they cannot be stacked, and Magic's via1 is 0.26 um square, the 0.15 um cut with 0.055 um of metal around it. A gate tied to the strap takes its poly contact as usual, and its li1 runs down over the gate to the mcon. The strap lies below the poly contacts for that reason: on track 2 the mcon fell on a gate's poly contact. The generator stops on a tie whose mcon would land on a diffusion contact.
+
+The strap, like the rails, is drawn again from the target template, and the band that holds the via moves by the difference of the two straps' y, which is none between our two templates. A cell tied to a strap cannot go to a template without one.
+
 ## Pins
 
 A router reaches an li1 pin through an mcon, so every signal pin must hold a 0.17 um square centred on a crossing of the template's x and y tracks, wholly inside the pin's li1, and the label sits at that crossing. After packing, the placer takes the crossing whose square already lies on the pin's li1. Failing that, it adds li1 to hold the square, at the crossing that needs the least, provided the new li1 overlaps the pin's own, keeps 0.17 um from every other net (the rails included) and 0.085 um from the cell's sides, and leaves no notch narrower than 0.17 um in the pin's shape. In `birow_r333__inv_1`, for example, the Y column is 0.17 um wide and centred 0.03 um off the 0.72 um x track, so Y holds its square at (0.72, 0.925) um on li1 beside the column. Note that li1 added for a source cell's square is an ordinary wire to the retargeter, so it travels with its band into the target. A pin with no such crossing stops the placer. `pin_problems` in `birow/invariants.py` checks exactly this on every committed cell.

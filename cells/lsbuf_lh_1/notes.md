@@ -2,7 +2,7 @@
 
 `lsbuf_lh_1` takes A from the low supply VDDL (0.4 V to 0.6 V) to X on VPWR (1.8 V). It is a current-mode stage whose two pull devices on the output node OB are both set by lvt nfets with VDDL on their gates, so that their ratio holds at every corner and temperature however weak VDDL leaves them. A drives the input device, whose current a pfet mirror copies three times onto OB. A reference device, the same lvt nfet held on by VDDL, sets a current that a second pfet mirror and an nfet mirror copy once onto OB as the pull-down. With A high OB is pulled up by three units against one, and with A low by none against one. Two inverters on VPWR buffer OB to X. The stage needs no A_N and no pull-up from VDDL, so it has no VDDL well island, and VDDL drives gates only.
 
-Only the schematic exists so far (`schematic.spice`). The layout waits for the generator to draw the met2 VDDL strap and its via down to the reference device's gate.
+Only the schematic exists so far (`schematic.spice`). The generator can now tie a gate to the met2 VDDL strap (the rows document, "Low-supply strap"), which is how VDDL would reach the reference device, but the cell's own stick description is not written yet.
 
 | device | model | W (um) | L (um) | drain, gate, source |
 |---|---|---|---|---|

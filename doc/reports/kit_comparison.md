@@ -8,12 +8,12 @@ The two libraries split the load's energy between rise_power and fall_power diff
 | figure | unit | birow_r333__inv_1 | sky130_fd_sc_hs__inv_1 | ratio |
 |---|---|---:|---:|---:|
 | area | um² | 4.7952 | 4.7952 | 1.000 |
-| cell_rise, A to Y | ns | 0.077383 | 0.06239 | 1.240 |
-| cell_fall, A to Y | ns | 0.05216 | 0.04445 | 1.173 |
-| rise_transition, Y | ns | 0.084656 | 0.06326 | 1.338 |
-| fall_transition, Y | ns | 0.043691 | 0.03585 | 1.219 |
-| rise_power + fall_power, A on Y | pJ | 0.006205 | 0.01325 | 0.468 |
-| capacitance, A | pF | 0.0025345 | 0.00295 | 0.859 |
+| cell_rise, A to Y | ns | 0.077657 | 0.06239 | 1.245 |
+| cell_fall, A to Y | ns | 0.052127 | 0.04445 | 1.173 |
+| rise_transition, Y | ns | 0.084705 | 0.06326 | 1.339 |
+| fall_transition, Y | ns | 0.043762 | 0.03585 | 1.221 |
+| rise_power + fall_power, A on Y | pJ | 0.0062224 | 0.01325 | 0.470 |
+| capacitance, A | pF | 0.002514 | 0.00295 | 0.852 |
 | cell_leakage_power | nW | 0.25231 | 0.15632 | 1.614 |
 
 # birow_r333__pmux2i_1 against sky130_fd_sc_hs__mux2i_1

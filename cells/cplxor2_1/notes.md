@@ -8,8 +8,8 @@
 | `Xpass2` | nfet_01v8_lvt | 0.42 | 0.42 | 0.15 | A_N, B, N1 |
 | `Xpass3` | nfet_01v8_lvt | 0.42 | 0.42 | 0.15 | A, B, N2 |
 | `Xpass4` | nfet_01v8_lvt | 0.42 | 0.42 | 0.15 | A_N, B_N, N2 |
-| `Xkeep1` | pfet_01v8 | 0.42 | 0.42 | 0.15 | N1, N2, VPWR |
-| `Xkeep2` | pfet_01v8 | 0.42 | 0.42 | 0.15 | N2, N1, VPWR |
+| `Xkeep1` | pfet_01v8 | 0.42 | 0.42 | 0.25 | N1, N2, VPWR |
+| `Xkeep2` | pfet_01v8 | 0.42 | 0.42 | 0.25 | N2, N1, VPWR |
 | `Xrestore_x_n` | nfet_01v8 | 0.42 | 0.65 | 0.15 | X, N2, VGND |
 | `Xrestore_x_p` | pfet_01v8 | 0.5 | 1.2 | 0.15 | X, N2, VPWR |
 | `Xrestore_y_n` | nfet_01v8 | 0.42 | 0.65 | 0.15 | Y, N1, VGND |
@@ -34,7 +34,19 @@ These comparisons come from plain ngspice decks with the kit's combined models. 
 | the same with pull-downs 0.75 um and pull-ups 1.2 um | 0 of 22 | 0 of 22 |
 | the same with keepers 1.2 um wide | 0 of 22 | 0 of 22 |
 
-The last three also kept every level at 25 C with tt, ff, sf and fs at 1.8 V and ss at 1.6 V. Long keepers are too weak at fs, so the keepers have the least length. Since the keepers bring each pass node to VPWR, the restoring inverters no longer need an hvt pull-up, and a pfet_01v8 is the one that holds at sf. Standard keepers also keep every pfet of the cell out of an hvtp band, which could not sit beside the standard pull-ups (the rows document, "Threshold-adjust implant").
+The last three also kept every level at 25 C with tt, ff, sf and fs at 1.8 V and ss at 1.6 V. Keepers 1 um long are too weak at fs, and the first layout took them at the least length.
+
+On the extracted layout that was too strong. Signoff's logic check failed 24 of 48 steps at `fs_025C_0v60`. The lvt nfet took longer than the 0.9 us at which the check reads the outputs to pull the low node down against the keeper that was still on: 0.9 us after A rose, N1 stood at 0.22 V and N2 at 0.37 V, and 1.9 us after it they had changed places. The same extracted netlist with only the keepers' length changed ran in copies of signoff's own logic decks at fs and sf, 0.6 V, with X and Y read 0.9 us into each of the deck's 64 us. A reading counts as wrong where either output is outside 10% of its rail.
+
+| keeper length (um) | wrong at fs | wrong at sf |
+|---|---|---|
+| 0.15 | 32 of 64 readings | 0 |
+| 0.2 | 0 | 0 |
+| 0.25 | 0 | 0 |
+| 0.3 | 0 | 0 |
+| 0.35 | 0 | 0 (worst level 0.034 V off its rail) |
+
+The keepers are therefore 0.25 um long, in the middle of that range. Since the keepers bring each pass node to VPWR, the restoring inverters no longer need an hvt pull-up, and a pfet_01v8 is the one that holds at sf. Standard keepers also keep every pfet of the cell out of an hvtp band, which could not sit beside the standard pull-ups (the rows document, "Threshold-adjust implant").
 
 ## Sizes
 

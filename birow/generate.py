@@ -272,6 +272,10 @@ class Drawing:
     def x(self, column):
         return LOOSE_PITCH * (column + 1)
 
+    @property
+    def strap_net(self):
+        return self.template.strap.net if self.template.strap else None
+
     def strip_margin(self, strip):
         return self.threshold_margins.get(strip.model, self.margin)
 
@@ -495,7 +499,6 @@ class Drawing:
         half = self.half
         m1_side = self.rules.named("m1.4")
         m1_end = self.rules.named("m1.5")
-        metal = []
         for route in self.d.routes:
             prefix = f"route[{route.number}]."
             y = self.track_y(route.track)
@@ -514,15 +517,12 @@ class Drawing:
                 rects = [Rect(x0, y - body, x1, y + body)]
                 rects += [Rect(self.x(c) - half - m1_end, y - half - m1_side, self.x(c) + half + m1_end,
                                y + half + m1_side) for c in route.columns]
-                space = self.rules.value("spacing", "m1", "m1")
-                for other, found in metal:
-                    if any(a.y0 < b.y1 + space and b.y0 < a.y1 + space and a.x0 < b.x1 + space and b.x0 < a.x1 + space
-                           for a in rects for b in found):
-                        raise BirowError(self.path, f"{prefix[:-1]} of {route.net} runs into the met1 route of {other}")
-                rail = self.template.rail_width // 2 + space
+                other = self.met1_near(rects)
+                if other:
+                    raise BirowError(self.path, f"{prefix[:-1]} of {route.net} runs into the met1 route of {other}")
+                rail = self.template.rail_width // 2 + self.rules.value("spacing", "m1", "m1")
                 if min(r.y0 for r in rects) < rail or max(r.y1 for r in rects) > self.height - rail:
                     raise BirowError(self.path, f"field '{prefix}track' puts the met1 of {route.net} on a rail")
-                metal.append((route.net, rects))
                 self.metal.append((route.net, rects))
                 for rect in rects:
                     self.painter.paint("metal1", rect, under=True)
@@ -530,6 +530,15 @@ class Drawing:
                     x = self.x(column)
                     self.painter.paint("viali", Rect(x - half, y - half, x + half, y + half))
             self.joins.append((route.net, route.columns))
+
+    def met1_near(self, rects):
+        """The net of a met1 route that comes within met1 spacing of any of rects, or None."""
+        space = self.rules.value("spacing", "m1", "m1")
+        for other, found in self.metal:
+            if any(a.y0 < b.y1 + space and b.y0 < a.y1 + space and a.x0 < b.x1 + space and b.x0 < a.x1 + space
+                   for a in rects for b in found):
+                return other
+        return None
 
     def crossings(self, route, y):
         """An li1 route must keep clear of other nets' li1 on every column that it passes."""
@@ -557,7 +566,8 @@ class Drawing:
         # Magic's via1 carries its own metal around the cut: it needs the cut and the enclosure on every side
         cut_half = self.rules.value("width", "via") // 2
         via = cut_half + self.rules.named("via.4a")
-        space = self.rules.value("spacing", "m1", "m1")
+        beyond = max(half + self.rules.named("m1.5"), cut_half + self.rules.named("via.5a"))
+        above = max(half + self.rules.named("m1.4"), via)
         for number, column in enumerate(self.d.straps, 1):
             if (column, strap.net) not in self.wires:
                 raise BirowError(self.path, f"field 'strap[{number}].column': column {column} holds no diffusion, "
@@ -572,14 +582,10 @@ class Drawing:
             side = 1 if column < self.d.columns - 1 else -1
             via_x = x + side * (via + half + 1)
             low, high = sorted((x, via_x))
-            pad = Rect(low - max(half + self.rules.named("m1.5"), cut_half + self.rules.named("via.5a")),
-                       y - max(half + self.rules.named("m1.4"), via),
-                       high + max(half + self.rules.named("m1.5"), cut_half + self.rules.named("via.5a")),
-                       y + max(half + self.rules.named("m1.4"), via))
-            for other, found in self.metal:
-                if any(pad.y0 < b.y1 + space and b.y0 < pad.y1 + space and pad.x0 < b.x1 + space and b.x0 < pad.x1 + space
-                       for b in found):
-                    raise BirowError(self.path, f"strap[{number}] on column {column} runs into the met1 route of {other}")
+            pad = Rect(low - beyond, y - above, high + beyond, y + above)
+            other = self.met1_near([pad])
+            if other:
+                raise BirowError(self.path, f"strap[{number}] on column {column} runs into the met1 route of {other}")
             self.wires[column, strap.net].append((y - half, y + half))
             self.painter.paint("viali", Rect(x - half, y - half, x + half, y + half))
             self.painter.paint("metal1", pad, under=True)
@@ -604,8 +610,7 @@ class Drawing:
             low = min(a for a, _ in spans)
             high = max(b for _, b in spans)
             self.painter.paint("locali", Rect(x - half, low, x + half, high), under=True)
-            strap = self.template.strap.net if self.template.strap else None
-            if net in self.d.ports and net not in RAILS and net != strap and not any(p[0] == net for p in self.pins):
+            if net in self.d.ports and net not in RAILS and net != self.strap_net and not any(p[0] == net for p in self.pins):
                 self.pins.append((net, x, self.template.tracks_y.nearest((low + high) // 2)))
 
     def connected(self):
@@ -632,7 +637,7 @@ class Drawing:
         for name in d.ports:
             if name in ("VGND", "VNB"):
                 port_map[name] = Port(order[name], "nsew", "ground", "bidirectional")
-            elif name in ("VPWR", "VPB") or (self.template.strap is not None and name == self.template.strap.net):
+            elif name in ("VPWR", "VPB", self.strap_net):
                 port_map[name] = Port(order[name], "nsew", "power", "bidirectional")
             else:
                 direction = d.directions.get(name)
@@ -640,8 +645,8 @@ class Drawing:
                     raise BirowError(self.path, f"pin {name} needs a direction (input or output) under [pins]")
                 port_map[name] = Port(order[name], "nsew", "signal", direction)
         labels = [PortLabel(net, "locali", x, y, port_map[net]) for net, x, y in self.pins if net in port_map]
-        supplies = ("VGND", "VPWR", "VPB", "VNB") + ((self.template.strap.net,) if self.template.strap else ())
-        missing = [n for n in d.ports if n not in supplies and n not in {p.name for p in labels}]
+        missing = [n for n in d.ports if n not in ("VGND", "VPWR", "VPB", "VNB", self.strap_net)
+                   and n not in {p.name for p in labels}]
         if missing:
             raise BirowError(self.path, f"ports {', '.join(missing)} reach no li1")
 

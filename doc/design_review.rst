@@ -419,6 +419,10 @@ Found while building the pass mux
        0.42/0.25 um. With 0.15 um channels they held the pass node against the lvt nfet for more than
        0.9 us at fs, 0.6 V on the extracted layout, and signoff's logic check failed 24 of
        48 steps there. ``cpland2_1`` is not drawn yet.
+   * - ``cplxor2_1`` driven by ``inv_1`` is wrong 1 us after an input edge at
+       ``fs_025C_0v60``; the restore bench's ideal sources hide it.
+     - A deck, not in the repository, with ``inv_1`` drivers.
+     - Stated in the cell's notes and in "The select-and-parity slice".
 
 Found while building the clamp
 ------------------------------

@@ -1,6 +1,6 @@
 # The select-and-parity slice
 
-The first block is the 4-bit select-and-parity slice: `y = sel ? b : a` and `parity`, the XOR of the four bits of `y`. Its logic runs on `VDDL_SW`, and each of its five outputs leaves through a `clamp0_1` on `VDDL_AON` and an `lsbuf_lh_1` to VPWR, which the top module instantiates as an inserted isolation and level-shifting stage would be.
+The first block is the 4-bit select-and-parity slice: `y = sel ? b : a` and `parity`, the XOR of the four bits of `y`. Its logic runs on `VDDL_SW`, and each of its five outputs leaves through a `clamp0_1` on `VDDL_AON` and an `lsbuf_lh_1` to VPWR, which the top module instantiates as an inserted isolation and level-shifting stage would be. Both low supplies, `VDDL_SW` and `VDDL_AON`, are 0.6 V, the `vddl` of signoff's corners. The slice is not claimed at 0.4 V, where `clamp0_1` cannot hold X (`release1:clamp_aon_0v4`).
 
 | port | direction | supply |
 |---|---|---|
@@ -64,6 +64,8 @@ signoff's routed check judges `build/block/6_final.odb` and `build/block/6_final
 | floorplan, place, route, GDS | 0.2 s, 0.2 s, 3.1 s, 0.3 s on 2 cores (`taskset -c 0,1`) |
 
 The figures are from `make` on 2a57f5c: the route log (`build/block/5_route.log`), the region report (`build/block/regions.txt`) and `/usr/bin/time` on each step. signoff's routed check passed on that build (`signoff run signoff/birow.toml --only routed`: 189 devices matched in LVS, no DRC violation in Magic or KLayout).
+
+The slice has no characterised vector time at 0.6 V. Driven from `inv_1` cells on its own supplies with 1 us a vector, its outputs are wrong at tt, sf and fs (25 C); the slowest path is parity's, through the two levels of `cplxor2_1` ("cplxor2_1", "Results on the layout"). That was found in a deck that is not in the repository.
 
 ## Not built yet
 

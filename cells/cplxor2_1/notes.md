@@ -60,9 +60,9 @@ The cell is 15 sites wide on rows272 (6.9 x 2.72 um) and 14 sites on rows333 (6.
 
 ## Results on the layout
 
-These are the figures of the restore bench and signoff's logic check in `signoff run signoff/birow.toml` on the extracted, tuned layout committed with these notes (the bench's log under `spec/restore/`). The two restoring inverters are alike, so their switching points and margins print the same. Their pass level is VPWR at every corner, because the keepers lift the high node all the way. The keepers are gated by the other pass node, not by an output, so holding the outputs at VPWR, as the bench does for the mux's keeper, would change nothing here. The bench's settle_ns is the slowest of the mux's eight edges and the XOR's eight, and the worst of the two cells stands in the spec rows.
+These are the figures of the restore bench and signoff's logic check in `signoff run signoff/birow.toml` on the extracted, tuned layout committed with these notes (the bench's log under `spec/restore/`). The two restoring inverters are alike, so their switching points and margins print the same. Their pass level is VPWR at every corner, because the keepers lift the high node all the way. The keepers are gated by the other pass node, not by an output, so holding the outputs at VPWR, as the bench does for the mux's keeper, would change nothing here. The bench drives every input from an ideal source, so its settle_ns holds for ideal inputs only. It is the slowest of the mux's eight edges and the XOR's eight, and the worst of the two cells stands in the spec rows.
 
-| corner | switching point (V) | margin_frac | settle_ns, both cells | logic |
+| corner | switching point (V) | margin_frac | settle_ns, both cells, ideal inputs | logic |
 |---|---|---|---|---|
 | `tt_025C_1v80` | 0.870 | 0.517 | 0.095 | passes |
 | `ss_100C_1v60` | 0.821 | 0.487 | 0.168 | passes |
@@ -73,4 +73,4 @@ These are the figures of the restore bench and signoff's logic check in `signoff
 | `sf_025C_0v60` | 0.294 | 0.509 | 66.7 | passes |
 | `fs_025C_0v60` | 0.472 | 0.213 | 235 | passes |
 
-At `fs_025C_0v60` the XOR's margin of 0.213 is the least of the three restoring inverters, so it is the one that the spec rows print there. An XOR edge at fs takes about 235 ns to bring a pass node through its switching point, against 97 ns for the mux, while the lvt nfet pulls the low node down against the keeper that is still on.
+At `fs_025C_0v60` the XOR's margin of 0.213 is the least of the three restoring inverters, so it is the one that the spec rows print there. With ideal inputs, an XOR edge at fs takes about 235 ns to bring a pass node through its switching point, against 97 ns for the mux, while the lvt nfet pulls the low node down against the keeper that is still on. Driven by `inv_1` cells, as in the slice, its outputs at `fs_025C_0v60` are still wrong 1 us after an input edge: the low pass node is pulled down through the lvt pass device in series with the driver's nfet, weak at fs, against the keeper, strong at fs and still on, which lifts the driver's low. That was found with `inv_1` drivers in a deck that is not in the repository; no bench in the repository drives the cell from other cells.
